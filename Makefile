@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# Makefile: Golif build, benches and tests
+# ------------------------------------------------------------------------------
+PYTHON ?= python3
+CONFIG := signoff/golif.toml
+TRACE  ?= tests/cases/tester_step_typ.csv
+
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS      := 1
+
+.PHONY: setup build gmid cases fit typ tester test signoff layout model sweeps clean
+
+setup:
+	$(PYTHON) -m pip install -r requirements.txt
+
+build: gmid cases
+
+gmid:
+	$(PYTHON) -m golif.gmid --out build/gmid
+
+cases:
+	$(PYTHON) -m golif.ecg --out tests/cases
+	$(PYTHON) -m golif.tester_cases --out tests/cases
+
+fit:
+	$(PYTHON) -m golif.fit --out $(or $(OUT),golif/coefficients.json)
+
+typ:
+	signoff sim $(CONFIG) impulse_marr --corner typ
+	signoff sim $(CONFIG) impulse_gauss --corner typ
+	$(PYTHON) -m golif.typ --runs build/signoff --out doc/figures/impulse_typ.png
+
+tester:
+	$(PYTHON) -m golif.tester $(TRACE)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+layout model sweeps:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

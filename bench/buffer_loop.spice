@@ -1,0 +1,115 @@
+Golif output buffer loop gain with its 2 pF load
+* ------------------------------------------------------------------------------
+* buffer_loop.spice: output buffer loop gain with its load
+* ------------------------------------------------------------------------------
+.include ../netlist/golif_bias.spice
+.include ../netlist/golif_ota.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* buffer tail from the bias array
+bptat iptat 0 i=8n*(temper+273.15)/300.15
+rptat iptat 0 10G
+cptat iptat 0 1p
+vtm tm 0 0
+xbias vdd vss iptat tm idle idle idle idle idle idle idle idle tail golif_bias
+vidle idle 0 0.65
+
+* input
+vsource source 0 0.40
+rsource source in 100k
+
+* buffer, loop opened by Middlebrook's double injection at INN
+* vinj and iinj are both zero at DC, so the follower keeps its operating point.
+xota vdd vss in inn out tail golif_ota
+vinj inn out dc 0 ac 0
+iinj 0 inn dc 0 ac 0
+cload out 0 2p
+
+* lead network, as in golif_buf.spice
+xrlead out lead vss rhigh    w=0.5u l=618u
+xclead lead vss     cap_cmim w=73u l=73u
+
+.control
+set num_threads=1
+save v(out) v(inn) i(vinj) v(vdd)
+
+* normal mode: voltage run, then current run
+alter vinj acmag=1
+alter iinj acmag=0
+ac dec 40 0.1 10meg
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 0.1 10meg
+
+* test mode, TM at the supply
+op
+let supply = v(vdd)
+alter vtm dc=$&supply
+alter vinj acmag=1
+alter iinj acmag=0
+ac dec 40 0.1 10meg
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 0.1 10meg
+
+* Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
+* The lead network can flatten the test-mode gain near 0 dB, so the margin is
+* also read at the last crossing and the worse of the two is kept.
+setplot ac2
+let voltage_gain = -ac1.v(out) / ac1.v(inn)
+let current_gain = i(vinj) / (1 - i(vinj))
+let loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+let loop_db = db(loop)
+let loop_deg = cph(loop) * 180 / pi
+let ugf_hz_normal = 0
+let phase_normal = 0
+let last_normal = 0
+let phase_last_normal = 0
+meas ac ugf_hz_normal when loop_db=0 fall=1
+meas ac phase_normal find loop_deg at=ugf_hz_normal
+meas ac last_normal when loop_db=0 fall=LAST
+meas ac phase_last_normal find loop_deg at=last_normal
+let pm_normal = 180 + phase_normal
+if phase_last_normal < phase_normal
+  let pm_normal = 180 + phase_last_normal
+end
+
+setplot ac4
+let voltage_gain = -ac3.v(out) / ac3.v(inn)
+let current_gain = i(vinj) / (1 - i(vinj))
+let loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+let loop_db = db(loop)
+let loop_deg = cph(loop) * 180 / pi
+let ugf_hz_test = 0
+let phase_test = 0
+let last_test = 0
+let phase_last_test = 0
+meas ac ugf_hz_test when loop_db=0 fall=1
+meas ac phase_test find loop_deg at=ugf_hz_test
+meas ac last_test when loop_db=0 fall=LAST
+meas ac phase_last_test find loop_deg at=last_test
+let pm_test = 180 + phase_test
+if phase_last_test < phase_test
+  let pm_test = 180 + phase_last_test
+end
+
+* report, from the last plot
+let ugf_normal = ac2.ugf_hz_normal
+let pm_normal = ac2.pm_normal
+if (ugf_normal <= 0) | (ugf_hz_test <= 0)
+  echo "buffer_loop: no unity-gain crossing found"
+else
+  let pm_deg = pm_normal
+  if pm_test < pm_deg
+    let pm_deg = pm_test
+  end
+  echo "pm_deg_normal = $&pm_normal"
+  echo "pm_deg_test = $&pm_test"
+  echo "pm_deg = $&pm_deg"
+end
+.endc
+
+.end

@@ -1,0 +1,28 @@
+Golif ecg_record: synthetic ECG record through both modes from power-up
+* ------------------------------------------------------------------------------
+* ecg_record.spice: synthetic ECG record, both modes, from power-up
+* ------------------------------------------------------------------------------
+.include ../netlist/golif_filter.spice
+.param sel_g=0 sel_m=1 tm=0 vdd_start=0
+.include filter_fixture.spice
+.include ../tests/cases/ecg_record.pwl.spice
+
+* The Marr sweep gives the scale of the ideal transform. Each mode then starts
+* from power-up with every capacitor discharged, and the beat comes at 1.0 s.
+.control
+set num_threads=1
+save v(vout)
+ac dec 200 1 1k
+let magnitude = vm(vout)
+wrdata ac_marr.txt magnitude
+
+tran 0.5m 3.5 0 0.5m uic
+wrdata ecg_record_marr.txt v(vout)
+
+alterparam sel_m=0
+alterparam sel_g=1
+reset
+tran 0.5m 3.5 0 0.5m uic
+wrdata ecg_record_gauss.txt v(vout)
+.endc
+.end

@@ -1,0 +1,103 @@
+Golif OTA testbench: gm, inversion level, headroom, gain and range
+* ------------------------------------------------------------------------------
+* ota.spice: Golif OTA transconductance, headroom and gain testbench
+* ------------------------------------------------------------------------------
+.include ../netlist/golif_ota.spice
+
+* supplies and common mode
+vdd5n  vdd5n  0 {vdd}
+vdd5t  vdd5t  0 {vdd}
+vdd2   vdd2   0 {vdd}
+vdd20  vdd20  0 {vdd}
+vcm    inn    0 0.40
+vid    inp    inn 0
+vbias  vo     0 0.40
+
+* tails
+* Ideal PTAT sources with 10 GOhm across stand in for the bias array's PMOS outputs.
+btail5n vdd5n t5n  i = 2.5n*(temper+273.15)/300.15
+btail5t vdd5t t5t  i = 40n*(temper+273.15)/300.15
+btail2  vdd2  t2   i = 1n*(temper+273.15)/300.15
+btail20 vdd20 t20  i = 10n*(temper+273.15)/300.15
+rtail5n vdd5n t5n  10g
+rtail5t vdd5t t5t  10g
+rtail2  vdd2  t2   10g
+rtail20 vdd20 t20  10g
+vst5n   t5n   p5n  0
+vst5t   t5t   p5t  0
+vst2    t2    p2   0
+vst20   t20   p20  0
+
+* devices under test
+x5n vdd5n 0 inp inn o5n p5n golif_ota
+x5t vdd5t 0 inp inn o5t p5t golif_ota
+x2  vdd2  0 inp inn o2  p2  golif_ota
+x20 vdd20 0 inp inn o20 p20 golif_ota
+
+* output ammeters and integrating capacitors
+vo5n o5n vo 0
+vo5t o5t vo 0
+vo2  o2  vo 0
+vo20 o20 vo 0
+co5n o5n 0 100p
+co5t o5t 0 100p
+co2  o2  0 100p
+co20 o20 0 100p
+
+.control
+set num_threads=1
+save all
+
+* idle currents from a settled transient
+tran 10m 2
+let idle = length(time) - 1
+let supply_na_normal = -i(vdd5n)[idle]*1e9
+let supply_na_test = -i(vdd5t)[idle]*1e9
+let tail_vsd_test = v(vdd5t)[idle] - v(t5t)[idle]
+let tail_vsd_normal = v(vdd5n)[idle] - v(t5n)[idle]
+echo "supply_na_normal = $&supply_na_normal"
+echo "supply_na_test = $&supply_na_test"
+echo "tail_vsd_test = $&tail_vsd_test"
+echo "tail_vsd_normal = $&tail_vsd_normal"
+
+* inversion level of the input pair, 194 nA a square (typ table, L = 5 um), W/L = 6
+let ic_normal = i(vst5n)[idle]/2/(194n*6)
+let ic_test = i(vst5t)[idle]/2/(194n*6)
+echo "ic_normal = $&ic_normal"
+echo "ic_test = $&ic_test"
+
+* transconductance, tanh limit and output conductance
+* Rows of 41 input steps from -20 to +20 mV, one row per output voltage 0.35, 0.40, 0.45 V.
+dc vid -20m 20m 1m vbias 0.35 0.45 0.05
+let mid = 41
+let gm_ns_normal = (i(vo5n)[mid+21] - i(vo5n)[mid+19])/2m*1e9
+let gm_ns_test = (i(vo5t)[mid+21] - i(vo5t)[mid+19])/2m*1e9
+let gm_ns_2 = (i(vo2)[mid+21] - i(vo2)[mid+19])/2m*1e9
+let gm_ns_20 = (i(vo20)[mid+21] - i(vo20)[mid+19])/2m*1e9
+let gm_ratio = gm_ns_test/gm_ns_normal
+echo "gm_ns_normal = $&gm_ns_normal"
+echo "gm_ns_test = $&gm_ns_test"
+echo "gm_ratio = $&gm_ratio"
+echo "gm_ns_2 = $&gm_ns_2"
+echo "gm_ns_20 = $&gm_ns_20"
+
+let iout_na_plus20 = i(vo5n)[mid+40]*1e9
+let iout_na_minus20 = i(vo5n)[mid]*1e9
+let iout_na_zero = i(vo5n)[mid+20]*1e9
+echo "iout_na_plus20 = $&iout_na_plus20"
+echo "iout_na_minus20 = $&iout_na_minus20"
+echo "iout_na_zero = $&iout_na_zero"
+
+let gout_normal = -(i(vo5n)[2*mid+20] - i(vo5n)[20])/0.1
+let gain_db_normal = 20*log10(abs(gm_ns_normal*1e-9/gout_normal))
+let gm_ns_normal_low = (i(vo5n)[21] - i(vo5n)[19])/2m*1e9
+let gm_ns_normal_high = (i(vo5n)[2*mid+21] - i(vo5n)[2*mid+19])/2m*1e9
+echo "gain_db_normal = $&gain_db_normal"
+echo "gm_ns_normal_out_0v35 = $&gm_ns_normal_low"
+echo "gm_ns_normal_out_0v45 = $&gm_ns_normal_high"
+
+* offset referred to the input, normal mode
+let offset_mv_normal = -iout_na_zero*1e-9/(gm_ns_normal*1e-9)*1e3
+echo "offset_mv_normal = $&offset_mv_normal"
+.endc
+.end

@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------------
+# bench_tm.py: test-mode prediction against the measured centre frequency
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from golif import measure, tester
+
+ROOT = Path(__file__).resolve().parent.parent
+STEP_S = 40e-3
+CAPTURE_FROM_S = STEP_S - 2e-3
+CAPTURE_TO_S = STEP_S + 20e-3
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not set; this runs as a sign-off command bench")
+    return [Path(os.environ[name]) for name in names]
+
+
+def without_includes(path):
+    return re.sub(r"(?im)^\.include\s+\S+\s*$", "", path.read_text())
+
+
+def deck(title, header, netlist, mode_lines, control):
+    """Header and cells from sign-off, the filter levels above them, the bench fixture."""
+    parts = [title, f".include {header}", f".include {netlist}",
+             without_includes(ROOT / "netlist" / "golif_buf.spice"),
+             without_includes(ROOT / "netlist" / "golif_filter.spice"),
+             *mode_lines,
+             (ROOT / "bench" / "filter_fixture.spice").read_text(),
+             ".control", "set num_threads=1", *control, ".endc", ".end"]
+    return "\n".join(parts) + "\n"
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.spice").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True, timeout=3000)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|error:|Timestep too small|simulation\(s\) aborted", log):
+        raise RuntimeError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+
+
+def main():
+    folder, header, netlist = environment()
+
+    # normal mode, centre frequency from AC
+    normal = deck("Golif tm_predict: normal-mode centre frequency", header, netlist,
+                  [".param sel_g=0 sel_m=1 tm=0 vdd_start={vdd}", "vsignal vin_source vcm_ref dc 0 ac 1"],
+                  ["save v(vout)", "ac dec 200 1 1k", "let magnitude = vm(vout)", "wrdata ac_marr.txt magnitude"])
+    simulate(folder, "normal", normal)
+    frequency, (magnitude,) = measure.read_columns(folder / "ac_marr.txt", 1)
+    fc = measure.peak_of_magnitude(frequency, magnitude)
+
+    # test mode, 10 mV step captured as a tester would
+    step = f"pwl(0 0 {STEP_S} 0 {STEP_S + 10e-6} 10m)"
+    test = deck("Golif tm_predict: test-mode step", header, netlist,
+                [".param sel_g=0 sel_m=1 tm=1 vdd_start={vdd}", f"vsignal vin_source vcm_ref dc 0 {step}"],
+                ["save v(vout)", f"tran 10u {CAPTURE_TO_S} {CAPTURE_FROM_S} 10u", "wrdata step.txt v(vout)"])
+    simulate(folder, "test", test)
+    time, (vout,) = measure.read_columns(folder / "step.txt", 1)
+    np.savetxt(folder / "tm_trace.csv", np.column_stack([time, vout]), fmt="%.9g", delimiter=",",
+               header="time_s,vout_v", comments="")
+
+    status, lines, predicted = tester.predict(folder / "tm_trace.csv")
+    print("\n".join(lines))
+    print(f"fc_hz = {fc:.6g}")
+    if predicted is None:
+        print("error: the tester could not read the simulated trace")
+        return 1
+    print(f"ratio = {float(lines[0].split('=')[1]) / fc:.6g}")
+    print(f"error_pct = {100.0 * abs(predicted - fc) / fc:.6g}")
+    print(f"signed_error_pct = {100.0 * (predicted - fc) / fc:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures come from the schematic netlists unless an entry says otherwise.
+
+## 1 OTA load diodes below 4 U_T
+
+A first OTA with wide NMOS split units (5/20 um, with or without a self-cascode) gave a mirror error of 2.9 times at typ and 19 times at fast_hot in normal mode. Long-channel sg13_lv_nmos has a threshold near 0 V at nA currents, so a diode-connected unit sits below 4 U_T, and in weak inversion a self-cascode with tied gates behaves as one device whose current carries the factor (1 - exp(-V_D/U_T)). The fix is a narrow, long lower device (W/L = 1/200), which lifts the diode voltage. At fast_hot in normal mode the diode node still sits near 39 mV, so gm there is about 8% low and the test-mode gm ratio moves from 15.5 (typ) to 16.8 (fast_hot) (ota bench). A level-shifted diode is the planned fix; it is not built yet.
+
+## 2 OTA gate area against the filter's high-Q pole pair
+
+With 450 um2 NMOS split units, 200 um2 PMOS mirror units and a 150 um2 input pair, the whole filter's Marr peak moved from 19.8 Hz to 28.6 Hz at typ and rose by 55%. Two effects added up. The split and mirror gates put a pole near 600 Hz in every integrator, and with the pair's body on TAIL each input gate couples X_(j-1) to X7, so the seven INN gates on X7 act as a feed-forward capacitance. Both lift the Q of the base's highest pole pair (near 32 Hz). The fix shrinks the lower split devices to 0.5/100 um, the mirror to 0.6/30 um and the input pair to 6/1 um (same W/L, same inversion level). The effective pole is then near 4.8 kHz and the Marr peak is 19.88 Hz at typ. The cost is matching, which is the next entry.
+
+## 3 Centre-frequency spread
+
+With the smaller OTA devices of entry 2, thirty mismatch samples at typ give a Marr f_c from 17.1 to 43.1 Hz (ac_marr bench, sigma/mean 0.32 against 0.03). Part of it was false operating points (entry 4). The rest comes from the base's pole pair near 32 Hz, whose peak overtakes the main lobe when the cells' gm are mismatched by about 2%, so the measured f_c jumps to 25 to 30 Hz. The row stays open until the OTA's split matching and the fit's robustness to that jump are reworked.
+
+## 4 False operating points
+
+In six of thirty mismatch samples the operating point failed gmin and source stepping, and ngspice's transient fallback left every integrator node near 0.15 V, so the AC sweep reported f_c up to 54 Hz. The benches now give `.nodeset` values of 0.40 V on X1 to X7, GA_OUT and VOUT in the shared fixture.
+
+## 5 Impulse response from a transient step
+
+The first impulse benches differentiated a 5 mV step response and read 22.6% Marr L2 error at typ against 11.1% from the AC response. The transient started from the operating point, and the output drifted by 1.2 mV in the 10 ms before the step, because the nA loops' operating point is only as accurate as ngspice's current tolerance. The impulse benches now take the inverse transform of a linear AC sweep (0.25 Hz steps to 250 Hz), which has no drift and runs in 15 s instead of 5 min.
+
+## 6 Bias reference as a plain diode
+
+The reference leg as a plain diode had a test-mode ratio error of -3% at typ and -14% to -47% at fast_hot. Gate tunnelling through the array's 13,000 um2 of thin gate reaches about 0.4 pA/um2 at fast_hot, so in test mode the gate line drew several nA from the one 8 nA reference unit. A PMOS follower from IPTAT now drives the gate line and absorbs that current. The follower loop rang near 2.2 kHz until a 5 pF cap_cmim was placed between IPTAT and the gate line.
+
+## 7 Bias reference in the linear region
+
+With wide units the unit V_SG was 0.05 to 0.1 V at fast_hot, so the diode's V_SD was under 4 U_T and its current up to 16% low. The follower lifts the reference drain by its own V_SG, and the units were made narrow (2.5/70 um), which also fixed errors of +18 to +92% seen with wide units when IPTAT rose near 1.13 V at fast_hot.
+
+## 8 Bias test-mode switch leakage
+
+A 4 um wide test-mode switch leaked 4.6 pA into IPTAT at fast_hot when off and hid about 0.19% of ratio error through its gate current when on. It is now 0.5/1 um.
+
+## 9 Switch terminal order
+
+The first switch array wired its devices as drain, source, gate, while the kit's sg13_lv_nmos takes d g s b. The leakage bench showed 127 nA on GA_OUT, and the order was corrected.
+
+## 10 Buffer phase margin
+
+The follower with only its 2 pF load had 38 degrees of margin in normal mode and -12 degrees in test mode at typ, because the OTA's split and mirror poles do not rise sixteenfold with the tail. A plain capacitor would have needed 30 to 45 pF. A series rhigh and cap_cmim from the output to VSS (2.0 MOhm, 8.0 pF) gives 90 degrees or more at every corner (buffer_loop bench). The rhigh was first sized from the nominal 1360 Ohm/sq, but the model gives about 1620 Ohm/sq at typ, which lifted the test-mode crossing to 18 kHz until the resistor was shortened.
+
+## 11 Tester smoothing bias
+
+The tester smooths the trace before differentiating so that capture noise does not swamp the derivative. With a 50 us Gaussian the peak of a 627 Hz response read 0.6% low; 25 us keeps the bias below 0.2% over the search band.
