@@ -13,7 +13,7 @@ vss vss 0 0
 bptat iptat 0 i=8n*(temper+273.15)/300.15
 rptat iptat 0 10G
 cptat iptat 0 1p
-vtm tm 0 0
+btm tm 0 v = v(vdd)*{tm}
 xbias vdd vss iptat tm idle idle idle idle idle idle idle idle tail golif_bias
 vidle idle 0 0.65
 
@@ -32,6 +32,8 @@ cload out 0 2p
 xrlead out lead vss rhigh    w=0.5u l=618u
 xclead lead vss     cap_cmim w=73u l=73u
 
+.param tm=0
+
 .control
 set num_threads=1
 save v(out) v(inn) i(vinj) v(vdd)
@@ -40,26 +42,31 @@ save v(out) v(inn) i(vinj) v(vdd)
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 40 0.1 10meg
+set voltage_normal = $curplot
 alter vinj acmag=0
 alter iinj acmag=1
 ac dec 40 0.1 10meg
+set current_normal = $curplot
 
 * test mode, TM at the supply
-op
-let supply = v(vdd)
-alter vtm dc=$&supply
+* The mode is changed by parameter and reset, and each sweep's plot is named
+* as it is made, because an operating point can add plots of its own.
+alterparam tm=1
+reset
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 40 0.1 10meg
+set voltage_test = $curplot
 alter vinj acmag=0
 alter iinj acmag=1
 ac dec 40 0.1 10meg
+set current_test = $curplot
 
 * Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
 * The lead network can flatten the test-mode gain near 0 dB, so the margin is
 * also read at the last crossing and the worse of the two is kept.
-setplot ac2
-let voltage_gain = -ac1.v(out) / ac1.v(inn)
+setplot $current_normal
+let voltage_gain = -{$voltage_normal}.v(out) / {$voltage_normal}.v(inn)
 let current_gain = i(vinj) / (1 - i(vinj))
 let loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 let loop_db = db(loop)
@@ -77,8 +84,8 @@ if phase_last_normal < phase_normal
   let pm_normal = 180 + phase_last_normal
 end
 
-setplot ac4
-let voltage_gain = -ac3.v(out) / ac3.v(inn)
+setplot $current_test
+let voltage_gain = -{$voltage_test}.v(out) / {$voltage_test}.v(inn)
 let current_gain = i(vinj) / (1 - i(vinj))
 let loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
 let loop_db = db(loop)
@@ -97,8 +104,8 @@ if phase_last_test < phase_test
 end
 
 * report, from the last plot
-let ugf_normal = ac2.ugf_hz_normal
-let pm_normal = ac2.pm_normal
+let ugf_normal = {$current_normal}.ugf_hz_normal
+let pm_normal = {$current_normal}.pm_normal
 if (ugf_normal <= 0) | (ugf_hz_test <= 0)
   echo "buffer_loop: no unity-gain crossing found"
 else

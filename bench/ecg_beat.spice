@@ -3,12 +3,13 @@ Golif ecg_beat: synthetic ECG beat through both modes from power-up
 * ecg_beat.spice: synthetic ECG beat, both modes, from power-up
 * ------------------------------------------------------------------------------
 .include ../netlist/golif_filter.spice
-.param sel_g=0 sel_m=1 tm=0 vdd_start=0
+.param sel_g=0 sel_m=1 tm=0 vdd_start={vdd}
 .include filter_fixture.spice
 .include ../tests/cases/ecg_beat.pwl.spice
 
 * The Marr sweep gives the scale of the ideal transform. Each mode then starts
-* from power-up with every capacitor discharged, and the beat comes at 1.0 s.
+* from power-up with every capacitor discharged (supply ramp from 0 V, uic),
+* and the beat comes after 1.0 s.
 .control
 set num_threads=1
 save v(vout)
@@ -16,6 +17,8 @@ ac dec 200 1 1k
 let magnitude = vm(vout)
 wrdata ac_marr.txt magnitude
 
+alterparam vdd_start=0
+reset
 tran 0.5m 1.9 0 0.5m uic
 wrdata ecg_beat_marr.txt v(vout)
 

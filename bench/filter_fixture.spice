@@ -9,7 +9,10 @@ rvcm   vcm_ref vcm     10k
 cvcm   vcm     0       10p
 
 * PTAT reference, sunk through its own source impedance
-biptat iptat   0       i = 8n*(temper+273.15)/300.15
+* The sink fades below about 100 mV, as the chip's PTAT output would, so that
+* it does not pull IPTAT below ground while the supply ramps. The tanh is kept
+* smooth through 0 V because a corner in it stopped the slow_cold power-up.
+biptat iptat   0       i = 8n*(temper+273.15)/300.15*tanh(v(iptat)/50m)
 rptat  iptat   0       10G
 cptat  iptat   0       1p
 
