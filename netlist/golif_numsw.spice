@@ -25,4 +25,10 @@ xs6 VIN SEL_M     GA_N VSS sg13_lv_nmos w=0.15u l=0.13u  $ as S3
 xs1 GA_OUT SEL_G TAP_G VSS sg13_lv_nmos w=0.15u l=0.13u  $ minimum for injection; 9 kOhm typ against nA, VGS -0.4 V off
 xs2 GA_OUT SEL_M TAP_M VSS sg13_lv_nmos w=0.15u l=0.13u  $ as S1
 
+* park
+* With both selects low GA_OUT would float and g_a would drive it to a rail, to
+* be dumped onto X2 or X3 at the next tap change. S7 holds it on VCM instead.
+xs7a GA_OUT not_gauss park VSS sg13_lv_nmos w=0.15u l=0.13u  $ as S1
+xs7b park   not_marr  VCM  VSS sg13_lv_nmos w=0.15u l=0.13u  $ as S1
+
 .ends golif_numsw

@@ -135,3 +135,31 @@ def test_post_ac_from_a_written_sweep(monkeypatch, tmp_path, capsys):
     value = float(capsys.readouterr().out.split("=")[1])
     fine = np.geomspace(1.0, 1000.0, 200001)
     assert value == pytest.approx(fine[np.argmax(resonance(fine, 21.0))], rel=2e-3)
+
+
+def test_smallest_in_both_orders():
+    assert measure.smallest({"tail1_na": 2.52, "tail2_na": 2.31}) == ("tail2_na", 2.31)
+    assert measure.smallest({"tail2_na": 2.31, "tail1_na": 2.52}) == ("tail2_na", 2.31)
+    assert measure.smallest({"tail1_na": 2.31, "tail2_na": 2.52}) == ("tail1_na", 2.31)
+    with pytest.raises(ValueError):
+        measure.smallest({})
+    with pytest.raises(ValueError):
+        measure.smallest({"tail1_na": float("nan")})
+
+
+def test_post_tails_from_a_run_log(monkeypatch, tmp_path, capsys):
+    lines = [f"tail{index}_na = {2.5 + 0.01 * index}" for index in range(1, 8)]
+    lines[4] = "tail5_na = 2.27"
+    (tmp_path / "run.log").write_text("\n".join(["Doing analysis at TEMP = 27", *lines]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["tails"]) == 0
+    assert capsys.readouterr().out.strip() == "min_tail_na = 2.27"
+
+
+def test_post_tails_with_a_missing_or_garbled_tail(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("".join(f"tail{index}_na = 2.5\n" for index in range(1, 7)))
+    assert post.main(["tails"]) == 1
+    (tmp_path / "run.log").write_text("".join(f"tail{index}_na = 2.5\n" for index in range(1, 7)) + "tail7_na = 2.5x\n")
+    assert post.main(["tails"]) == 1
+    assert "error" in capsys.readouterr().out

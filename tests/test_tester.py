@@ -100,3 +100,31 @@ def test_command_exit_status(tmp_path, capsys):
     assert "PASS" in capsys.readouterr().out
     assert tester.main([str(trace(tmp_path, 40.0))]) == tester.EXIT_FAIL
     assert tester.main([str(trace(tmp_path, 20.0, polarity=-1.0))]) == tester.EXIT_UNREADABLE
+
+
+def test_prediction_follows_the_peak_when_one_cell_is_off(tmp_path):
+    # Raising one integrator's gm by 1% moves the Marr peak by about S_j percent,
+    # and the tester must follow the peak, which is how the row defines f_c.
+    import json
+
+    import numpy as np
+
+    from golif import fit, wavelet
+
+    base = json.loads(tester.COEFFICIENTS.read_text())
+    taus = np.array(base["taus"])
+    taus[2] /= 1.01
+    coefficients = fit.coefficients_from_taus(taus)
+    shifted = fit.centre_frequency(coefficients) / base["fc_normalised"]
+    assert shifted > 1.02
+
+    fc_normal = 20.0 * shifted
+    scale = base["fc_normalised"] / (20.0 * tester.RATIO)
+    time = np.arange(0.0, 22e-3, 10e-6)
+    after = np.clip(time - 2e-3, 0.0, None) / scale
+    impulse = wavelet.impulse(wavelet.numerator("marr", coefficients), wavelet.denominator(coefficients), after)
+    impulse *= time >= 2e-3
+    vout = 0.4 + 1e-3 * np.cumsum(impulse) / np.abs(np.cumsum(impulse)).max()
+    path = tmp_path / "off.csv"
+    tester_cases.write(path, time, vout, "one cell's gm 1% high")
+    assert tester.predict(path)[2] == pytest.approx(fc_normal, rel=3e-3)

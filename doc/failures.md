@@ -16,7 +16,7 @@ With the smaller OTA devices of entry 2, thirty mismatch samples at typ give a M
 
 ## 4 False operating points
 
-In six of thirty mismatch samples the operating point failed gmin and source stepping, and ngspice's transient fallback left every integrator node near 0.15 V, so the AC sweep reported f_c up to 54 Hz. The benches now give `.nodeset` values of 0.40 V on X1 to X7, GA_OUT and VOUT in the shared fixture.
+In six of thirty mismatch samples, and at slow_cold, the operating point failed gmin and source stepping, and ngspice's transient fallback left every integrator node between 0.02 and 0.15 V, so the AC sweep reported f_c up to 135 Hz. That fallback runs for 10 us by default, far too short for these nA loops, and source stepping itself could end on a false state. An operating point found after an `alter` of the select sources, or an explicit `op` ahead of a sweep that then needed the fallback, gave the same kind of false result. The fixes are a 2 s pseudo-transient with a 1 ms supply ramp in place of gmin and source stepping (`optran 1 0 0 100u 2 1m` for every bench), `.nodeset` values of 0.40 V on the integrator nodes, sweeps that compute their own operating point, and mode changes by parameter and `reset`.
 
 ## 5 Impulse response from a transient step
 
@@ -45,3 +45,15 @@ The follower with only its 2 pF load had 38 degrees of margin in normal mode and
 ## 11 Tester smoothing bias
 
 The tester smooths the trace before differentiating so that capture noise does not swamp the derivative. With a 50 us Gaussian the peak of a 627 Hz response read 0.6% low; 25 us keeps the bias below 0.2% over the search band.
+
+## 12 PTAT sink at power-up
+
+An ideal PTAT current sink pulled IPTAT below ground while the supply ramped, and one offset sample stopped at the first time point. The bench's sink now fades below about 100 mV, as a real current source would. A first version that did so with a corner at 0 V stopped the slow_cold power-up at 0.28 ms, so the fade is a smooth tanh.
+
+## 13 Merged units and narrow-width effects
+
+To cut simulation time the repeated OTA and mirror units were merged into one device each. A single 3 um wide device in place of six 0.5 um units moved the OTA's gm from 6.6 to 5.6 nS at typ and to 3.8 nS at slow_cold, because the narrow units carry a narrow-width threshold shift that the wide device does not. The merged devices are now fingered (ng equal to the unit count), which keeps each finger's width and matched the unit version within 0.5%. A 0.2 s power-up of the whole filter then took 2.6 s against 65 s before, the latter measured while other runs loaded the machine.
+
+## 14 GA_OUT left floating
+
+With both selects low, and while the supply ramped, nothing held GA_OUT, so g_a drove it toward a rail and the operating point of some mismatch samples failed with GA_OUT at NaN. The same state would dump g_a's output charge onto X2 or X3 at the next tap change. Two series switches (S7), on only while both selects are low, now park GA_OUT on VCM, and the samples that failed converge.
