@@ -31,7 +31,34 @@ rsource vin_source vin 100k
 xdut   vdd 0 vin vcm iptat sel_g sel_m tm vout golif_filter
 cload  vout    0       2p
 
-* The operating point of these nA loops often needs source stepping, and from a
-* cold guess it can settle on a false state with every node near 0.15 V.
+* Operating-point guesses
+* The operating point of these nA loops needs a close first guess: from a cold
+* one Newton fails, and source stepping can settle on a false state with every
+* node near 0.15 V. The values are typical ones in normal mode (tm = 0) and in
+* test mode (tm = 1); other corners fall back to the pseudo-transient.
 .nodeset v(xdut.x1)=0.4 v(xdut.x2)=0.4 v(xdut.x3)=0.4 v(xdut.x4)=0.4 v(xdut.x5)=0.4
-.nodeset v(xdut.x6)=0.4 v(xdut.x7)=0.4 v(xdut.ga_out)=0.4 v(vout)=0.4
+.nodeset v(xdut.x6)=0.4 v(xdut.x7)=0.4 v(xdut.ga_out)=0.4 v(vout)=0.4 v(xdut.ga_p)=0.4
+.nodeset v(xdut.ga_n)=0.4 v(xdut.xswitch.park)=0.4 v(xdut.xbuffer.lead)=0.4
+.nodeset v(iptat)={0.6925-0.2134*tm} v(xdut.xbias.gate)={vdd-0.274-0.111*tm}
+.nodeset v(xdut.xbias.ref_switched)={0.6928+tm*(vdd-0.6928)}
+.nodeset v(xdut.t1)={0.551+0.088*tm} v(xdut.t2)={0.551+0.088*tm} v(xdut.t3)={0.551+0.088*tm}
+.nodeset v(xdut.t4)={0.551+0.088*tm} v(xdut.t5)={0.551+0.088*tm} v(xdut.t6)={0.551+0.088*tm}
+.nodeset v(xdut.t7)={0.551+0.088*tm} v(xdut.ta)={0.522+0.088*tm} v(xdut.tb)={0.596+0.088*tm}
+.nodeset v(xdut.xint1.da)={0.095+0.105*tm} v(xdut.xint1.db)={0.095+0.105*tm} v(xdut.xint1.xad)={0.068+0.03*tm} v(xdut.xint1.xbd)={0.068+0.03*tm}
+.nodeset v(xdut.xint1.xao)={0.085+0.017*tm} v(xdut.xint1.xbo)={0.085+0.017*tm} v(xdut.xint1.dp)={vdd-0.26-0.103*tm} v(xdut.xint1.xpm)={vdd-0.075-0.014*tm} v(xdut.xint1.xpo)={vdd-0.075-0.014*tm}
+.nodeset v(xdut.xint2.da)={0.095+0.105*tm} v(xdut.xint2.db)={0.095+0.105*tm} v(xdut.xint2.xad)={0.068+0.03*tm} v(xdut.xint2.xbd)={0.068+0.03*tm}
+.nodeset v(xdut.xint2.xao)={0.085+0.017*tm} v(xdut.xint2.xbo)={0.085+0.017*tm} v(xdut.xint2.dp)={vdd-0.26-0.103*tm} v(xdut.xint2.xpm)={vdd-0.075-0.014*tm} v(xdut.xint2.xpo)={vdd-0.075-0.014*tm}
+.nodeset v(xdut.xint3.da)={0.095+0.105*tm} v(xdut.xint3.db)={0.095+0.105*tm} v(xdut.xint3.xad)={0.068+0.03*tm} v(xdut.xint3.xbd)={0.068+0.03*tm}
+.nodeset v(xdut.xint3.xao)={0.085+0.017*tm} v(xdut.xint3.xbo)={0.085+0.017*tm} v(xdut.xint3.dp)={vdd-0.26-0.103*tm} v(xdut.xint3.xpm)={vdd-0.075-0.014*tm} v(xdut.xint3.xpo)={vdd-0.075-0.014*tm}
+.nodeset v(xdut.xint4.da)={0.095+0.105*tm} v(xdut.xint4.db)={0.095+0.105*tm} v(xdut.xint4.xad)={0.068+0.03*tm} v(xdut.xint4.xbd)={0.068+0.03*tm}
+.nodeset v(xdut.xint4.xao)={0.085+0.017*tm} v(xdut.xint4.xbo)={0.085+0.017*tm} v(xdut.xint4.dp)={vdd-0.26-0.103*tm} v(xdut.xint4.xpm)={vdd-0.075-0.014*tm} v(xdut.xint4.xpo)={vdd-0.075-0.014*tm}
+.nodeset v(xdut.xint5.da)={0.095+0.105*tm} v(xdut.xint5.db)={0.095+0.105*tm} v(xdut.xint5.xad)={0.068+0.03*tm} v(xdut.xint5.xbd)={0.068+0.03*tm}
+.nodeset v(xdut.xint5.xao)={0.085+0.017*tm} v(xdut.xint5.xbo)={0.085+0.017*tm} v(xdut.xint5.dp)={vdd-0.26-0.103*tm} v(xdut.xint5.xpm)={vdd-0.075-0.014*tm} v(xdut.xint5.xpo)={vdd-0.075-0.014*tm}
+.nodeset v(xdut.xint6.da)={0.095+0.105*tm} v(xdut.xint6.db)={0.095+0.105*tm} v(xdut.xint6.xad)={0.068+0.03*tm} v(xdut.xint6.xbd)={0.068+0.03*tm}
+.nodeset v(xdut.xint6.xao)={0.085+0.017*tm} v(xdut.xint6.xbo)={0.085+0.017*tm} v(xdut.xint6.dp)={vdd-0.26-0.103*tm} v(xdut.xint6.xpm)={vdd-0.075-0.014*tm} v(xdut.xint6.xpo)={vdd-0.075-0.014*tm}
+.nodeset v(xdut.xint7.da)={0.095+0.105*tm} v(xdut.xint7.db)={0.095+0.105*tm} v(xdut.xint7.xad)={0.068+0.03*tm} v(xdut.xint7.xbd)={0.068+0.03*tm}
+.nodeset v(xdut.xint7.xao)={0.085+0.017*tm} v(xdut.xint7.xbo)={0.085+0.017*tm} v(xdut.xint7.dp)={vdd-0.26-0.103*tm} v(xdut.xint7.xpm)={vdd-0.075-0.014*tm} v(xdut.xint7.xpo)={vdd-0.075-0.014*tm}
+.nodeset v(xdut.xga.da)={0.095+0.105*tm} v(xdut.xga.db)={0.095+0.105*tm} v(xdut.xga.xad)={0.068+0.03*tm} v(xdut.xga.xbd)={0.068+0.03*tm}
+.nodeset v(xdut.xga.xao)={0.085+0.017*tm} v(xdut.xga.xbo)={0.085+0.017*tm} v(xdut.xga.dp)={vdd-0.26-0.103*tm} v(xdut.xga.xpm)={vdd-0.075-0.014*tm} v(xdut.xga.xpo)={vdd-0.075-0.014*tm}
+.nodeset v(xdut.xbuffer.xota.da)={0.095+0.105*tm} v(xdut.xbuffer.xota.db)={0.095+0.105*tm} v(xdut.xbuffer.xota.xad)={0.068+0.03*tm} v(xdut.xbuffer.xota.xbd)={0.068+0.03*tm}
+.nodeset v(xdut.xbuffer.xota.xao)={0.085+0.017*tm} v(xdut.xbuffer.xota.xbo)={0.085+0.017*tm} v(xdut.xbuffer.xota.dp)={vdd-0.26-0.103*tm} v(xdut.xbuffer.xota.xpm)={vdd-0.075-0.014*tm} v(xdut.xbuffer.xota.xpo)={vdd-0.075-0.014*tm}
