@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * supply and references
-vdd    vdd     0       dc {vdd} pwl(0 {vdd_start} 100u {vdd})
+vdd    vdd     0       dc {vdd_start} pwl(0 {vdd_start} 100u {vdd})
 vref   vcm_ref 0       0.40
 rvcm   vcm_ref vcm     10k
 cvcm   vcm     0       10p

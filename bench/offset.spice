@@ -8,12 +8,12 @@ Golif offset: output offset from power-up, Marr mode
 
 vsignal vin_source vcm_ref dc 0
 
-* Power-up with every capacitor discharged; the output settles within 1 mV by
-* 0.66 s at slow_cold, so the mean is taken from 0.85 s on.
+* Power-up from an operating point with the supply at 0 V; the output settles
+* within 1 mV by 0.66 s at slow_cold, so the mean is taken from 0.85 s on.
 .control
 set num_threads=1
 save v(vout) v(vcm_ref)
-tran 1m 1.0 0 2m uic
+tran 1m 1.0 0 2m
 meas tran vout_mean avg v(vout) from=0.85 to=1.0
 let offset_mv = (vout_mean - 0.40)*1e3
 echo "offset_mv = $&offset_mv"
