@@ -46,6 +46,10 @@ co20 o20 0 100p
 
 .control
 set num_threads=1
+
+* This bench holds the OTA between ideal tails, where the default operating
+* point search converges and the filter's pseudo-transient does not.
+optran 1 1 1 100n 10u 0
 save all
 
 * idle currents from a settled transient

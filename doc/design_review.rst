@@ -13,7 +13,7 @@ The plan was reviewed before design against the requirements, by working concret
      - Covered by
    * - 1. Test-mode prediction: 40 um2 mirror units (1.0 to 1.1% for one reference unit against sixteen), a 7.8% gm/ID shift at inversion level 0.1 and a 100 mV tail V_SD at slow_cold pass all 30 samples with probability 0.44 to 0.75.
      - Serious
-     - Mirror units of 175 um2 (0.53% a unit). Input pairs at W/L = 6, inversion level near 0.02 in test mode, equal in every integrator. Tail V_SD of 336 mV at slow_cold in test mode.
+     - Mirror units of 175 um2 (0.53% a unit). Input pairs at W/L = 6, inversion level near 0.02 in test mode, equal in every integrator. Input-pair inversion level 0.017 (typ) to 0.020 (fast_hot) in test mode and a tail V_SD of 370 mV at slow_cold in test mode (ota bench).
      - tm_predict at every corner, tm_predict_mismatch over 30 samples; the ota bench prints ic_normal, ic_test and tail_vsd_test.
    * - 2. The tester's ratio R taken per corner from the model: no result reaches the slow_cold run, and a per-corner R would hide the corner error that a production tester keeps.
      - Serious

@@ -16,9 +16,30 @@ Seven identical integrators form an inverse follow-the-leader feedback (IFLF) lo
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/golif.toml` on this commit, with every block simulated from its schematic netlist (no layout is extracted yet). Rows not met, and parts not built, are listed in signoff/pending with their best figures.
+The table below is spec/table.md of `signoff run signoff/golif.toml` on this commit. Every block was simulated from its schematic netlist, since no layout is extracted yet. The rows not met, and the parts not built, are listed in signoff/pending with their best figures, so the run ends SIGNOFF OPEN.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Marr centre frequency, 20 Hz within 15% (extracted core) | at least 17, at most 23 | 18.259 | Hz | slow_cold | 18.259 | 21.484 | met on the schematic |
+| Marr impulse-response normalised L2 error, wavelet scaled to the measured centre frequency (transistors) | at most 15 | 15.291 | % | fast_hot | 10.934 | 15.291 | missed on the schematic |
+| Marr centre-frequency sigma/mean, fixed-seed mismatch at typical (extracted core) | at most 0.03 | 0.097569 |  | typ, sigma/mean of 30 samples | 0.097569 | 0.097569 | missed on the schematic |
+| Output offset sigma, untrimmed, Marr mode, mismatch at typical (transistors) | at most 6 | 2.4197 | mV | typ, sigma of 30 samples | 2.4197 | 2.4197 | met on the schematic |
+| Test-mode prediction against the directly measured centre frequency, every corner (transistors) | at most 4 | 1.6913 | % | fast_hot | 0.052025 | 1.6913 | met on the schematic |
+| Test-mode prediction error in every typical mismatch sample (transistors) | at most 4 |  | % |  |  |  | not measured |
+| Supply power, normal mode, Marr, no signal (transistors) | at most 250 | 51.295 | nW | typ | 51.295 | 51.295 | met on the schematic |
+| State-space model against transistors, Marr centre frequency (model and transistors) | at most 5 |  | % |  |  |  | not measured |
+| Smallest integrator tail current in the whole filter (transistors) | at least 2 | 2.2853 | nA | slow_cold | 2.2853 | 2.9114 | met on the schematic |
+| Numerator-switch leakage over the smallest tail current (transistors) | at most 5 | 0.14925 | % | fast_hot | 0.14925 | 0.14925 | met on the schematic |
+| Whole filter from power-up, synthetic ECG record, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 8.0976 | % | typ | 8.0976 | 8.0976 | met on the schematic |
+| Whole filter from power-up, one synthetic ECG beat, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 8.2884 | % | slow_cold | 6.2213 | 8.2884 | met on the schematic |
+| Output buffer loop phase margin with its load, worst of normal and test mode (transistors) | at least 60 | 89.417 | deg | fast_hot | 89.417 | 91.019 | met on the schematic |
+| Self-checking bench of the control logic against its reference model (RTL) | at most 0 |  |  |  |  |  | not measured |
+| Outputs left unknown after reset (RTL) | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Gaussian impulse-response normalised L2 error, scaled as for Marr (transistors) | at most 10 | 8.8327 | % | slow_cold | 8.571 | 8.8327 | met on the schematic (stretch) |
+| Dynamic range at 1% THD (model), noise from .noise of the transistors | at least 40 |  | dB |  |  |  | not measured (stretch) |
 
 ## Blocks
 

@@ -4,7 +4,7 @@ Each entry gives what failed, its cause and the fix. Figures come from the schem
 
 ## 1 OTA load diodes below 4 U_T
 
-A first OTA with wide NMOS split units (5/20 um, with or without a self-cascode) gave a mirror error of 2.9 times at typ and 19 times at fast_hot in normal mode. Long-channel sg13_lv_nmos has a threshold near 0 V at nA currents, so a diode-connected unit sits below 4 U_T, and in weak inversion a self-cascode with tied gates behaves as one device whose current carries the factor (1 - exp(-V_D/U_T)). The fix is a narrow, long lower device (W/L = 1/200), which lifts the diode voltage. At fast_hot in normal mode the diode node still sits near 39 mV, so gm there is about 8% low and the test-mode gm ratio moves from 15.5 (typ) to 16.8 (fast_hot) (ota bench). A level-shifted diode is the planned fix; it is not built yet.
+A first OTA with wide NMOS split units (5/20 um, with or without a self-cascode) gave a mirror error of 2.9 times at typ and 19 times at fast_hot in normal mode. Long-channel sg13_lv_nmos has a threshold near 0 V at nA currents, so a diode-connected unit sits below 4 U_T, and in weak inversion a self-cascode with tied gates behaves as one device whose current carries the factor (1 - exp(-V_D/U_T)). The fix is a narrow, long lower device (W/L = 1/200), which lifts the diode voltage. At fast_hot in normal mode the diode node still sits near 1.3 U_T, so the test-mode gm ratio moves from 15.51 (typ) to 16.21 (fast_hot) and the DC gain falls from 56.5 to 46.5 dB (ota bench, final OTA sizes). A level-shifted diode is the planned fix; it is not built yet.
 
 ## 2 OTA gate area against the filter's high-Q pole pair
 
@@ -16,7 +16,9 @@ With the smaller OTA devices of entry 2, thirty mismatch samples at typ give a M
 
 ## 4 False operating points
 
-In six of thirty mismatch samples, and at slow_cold, the operating point failed gmin and source stepping, and ngspice's transient fallback left every integrator node between 0.02 and 0.15 V, so the AC sweep reported f_c up to 135 Hz. That fallback runs for 10 us by default, far too short for these nA loops, and source stepping itself could end on a false state. An operating point found after an `alter` of the select sources, or an explicit `op` ahead of a sweep that then needed the fallback, gave the same kind of false result. The fixes are a 2 s pseudo-transient with a 1 ms supply ramp in place of gmin and source stepping (`optran 1 0 0 100u 2 1m` for every bench), `.nodeset` values of 0.40 V on the integrator nodes, sweeps that compute their own operating point, and mode changes by parameter and `reset`.
+In six of thirty mismatch samples, and at slow_cold, the operating point failed gmin and source stepping, and ngspice's transient fallback left every integrator node between 0.02 and 0.15 V, so the AC sweep reported f_c up to 135 Hz. That fallback runs for 10 us by default, far too short for these nA loops, and source stepping itself could end on a false state. An operating point found after an `alter` of the select sources, or an explicit `op` ahead of a sweep that then needed the fallback, gave the same kind of false result. In some mismatch samples even the first Newton iteration ran to NaN from a guess of 0.40 V on the integrator nodes alone.
+
+The benches now give a close first guess for every node of the integrators, g_a, the buffer and the bias array (`.nodeset` of the typical operating point, in normal or test mode by the parameter tm), skip gmin and source stepping, and fall back to a 2 s pseudo-transient with a 1 ms supply ramp (`optran 1 0 0 100u 2 1m`). Sweeps compute their own operating point, and modes change by parameter and `reset`. Power-up benches take their operating point with the supply at 0 V and let it ramp, because `uic` together with the guesses stopped the first time point.
 
 ## 5 Impulse response from a transient step
 
