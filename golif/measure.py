@@ -10,8 +10,8 @@ import numpy as np
 from golif import wavelet
 
 
-def read_columns(path, count):
-    """Values of an ngspice wrdata file holding `count` real vectors (scale and value pairs)."""
+def load_table(path):
+    """Rows of a whitespace-separated waveform file, all finite."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"no waveform file {path}")
@@ -19,23 +19,23 @@ def read_columns(path, count):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path} is garbled: {error}") from None
-    if data.shape[1] != 2 * count or len(data) < 3:
-        raise ValueError(f"{path} holds {data.shape[1]} columns and {len(data)} rows, not {2 * count} columns")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path} holds a value that is not finite")
+    return data
+
+
+def read_columns(path, count):
+    """Values of an ngspice wrdata file holding `count` real vectors (scale and value pairs)."""
+    data = load_table(path)
+    if data.shape[1] != 2 * count or len(data) < 3:
+        raise ValueError(f"{path} holds {data.shape[1]} columns and {len(data)} rows, not {2 * count} columns")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]
 
 
 def read_complex(path):
     """Frequency and complex values of an ngspice wrdata file holding one AC vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no waveform file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise ValueError(f"{path} is garbled: {error}") from None
-    if data.shape[1] != 3 or len(data) < 8 or not np.all(np.isfinite(data)):
+    data = load_table(path)
+    if data.shape[1] != 3 or len(data) < 8:
         raise ValueError(f"{path} is not one complex AC vector")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
@@ -79,11 +79,7 @@ def peak_of_magnitude(frequency, magnitude):
 
 def smallest(figures):
     """The name and value of the smallest figure in a mapping."""
-    if not figures:
-        raise ValueError("no figure to pick a smallest from")
-    for name, value in figures.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"figure {name} is not a finite number: {value!r}")
+    wavelet.checked_figures(figures)
     name = min(figures, key=lambda key: figures[key])
     return name, figures[name]
 

@@ -93,13 +93,17 @@ def l2_error(time, response, mode, fc_hz):
     return float(found.fun), float(found.x)
 
 
-def worst(figures):
-    """The name and value of the largest figure in a mapping."""
+def checked_figures(figures):
     if not figures:
-        raise ValueError("no figure to pick a worst from")
+        raise ValueError("no figure to pick from")
     for name, value in figures.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"figure {name} is not a finite number: {value!r}")
+
+
+def worst(figures):
+    """The name and value of the largest figure in a mapping."""
+    checked_figures(figures)
     name = max(figures, key=lambda key: figures[key])
     return name, figures[name]
 
