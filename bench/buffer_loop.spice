@@ -63,7 +63,7 @@ ac dec 40 0.1 10meg
 set current_test = $curplot
 
 * Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
-* The lead network can flatten the test-mode gain near 0 dB, so the margin is
+* The R-C network on the output can flatten the test-mode gain near 0 dB, so the margin is
 * also read at the last crossing and the worse of the two is kept.
 setplot $current_normal
 let voltage_gain = -{$voltage_normal}.v(out) / {$voltage_normal}.v(inn)
