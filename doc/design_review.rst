@@ -59,7 +59,7 @@ The plan was reviewed before design against the requirements, by working concret
      - Moderate
      - Not built yet. The logic must state its clock range and the settling times after power-up, a tap change and leaving test mode, taken from slow_cold transistor runs, and size its counter for the fastest clock.
      - logic_bench (not built yet).
-   * - 13. OTA gate area against the base's high-Q pole pair: large split and pair devices for matching lifted the Marr peak from 19.8 to 28.6 Hz; smaller ones leave each cell's gm sigma near 2%, so the pole pair's peak overtakes the main lobe in some mismatch samples.
+   * - 13. OTA gate area against the base's high-Q pole pair: large split and pair devices for matching lifted the Marr peak from 19.8 to 28.6 Hz; smaller ones match worse (estimated at 1.5 to 2% of gm a cell from the kit's mismatch coefficients, not simulated on its own), and the pole pair's peak overtakes the main lobe in some mismatch samples (fc_spread 0.098, schematic).
      - Serious
      - Devices shrunk so that the integrators' excess pole sits near 5 kHz (Marr f_c 19.88 Hz at typ). The spread row stays open.
      - ac_marr, fc_spread.

@@ -3,13 +3,12 @@
 # ------------------------------------------------------------------------------
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from golif import measure, tester
+from golif import measure, post, spice, tester
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP_S = 40e-3
@@ -40,15 +39,6 @@ def deck(title, header, netlist, mode_lines, control):
     return "\n".join(parts) + "\n"
 
 
-def simulate(folder, name, text):
-    (folder / f"{name}.spice").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True, timeout=3000)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|error:|Timestep too small|simulation\(s\) aborted", log):
-        raise RuntimeError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-
-
 def main():
     folder, header, netlist = environment()
 
@@ -56,16 +46,15 @@ def main():
     normal = deck("Golif tm_predict: normal-mode centre frequency", header, netlist,
                   [".param sel_g=0 sel_m=1 tm=0 vdd_start={vdd}", "vsignal vin_source vcm_ref dc 0 ac 1"],
                   ["save v(vout)", "ac dec 200 1 1k", "let magnitude = vm(vout)", "wrdata ac_marr.txt magnitude"])
-    simulate(folder, "normal", normal)
-    frequency, (magnitude,) = measure.read_columns(folder / "ac_marr.txt", 1)
-    fc = measure.peak_of_magnitude(frequency, magnitude)
+    spice.run(normal, folder, "normal", own_init=False)
+    fc = post.centre_frequency(folder)
 
     # test mode, 10 mV step captured as a tester would
     step = f"pwl(0 0 {STEP_S} 0 {STEP_S + 10e-6} 10m)"
     test = deck("Golif tm_predict: test-mode step", header, netlist,
                 [".param sel_g=0 sel_m=1 tm=1 vdd_start={vdd}", f"vsignal vin_source vcm_ref dc 0 {step}"],
                 ["save v(vout)", f"tran 10u {CAPTURE_TO_S} {CAPTURE_FROM_S} 10u", "wrdata step.txt v(vout)"])
-    simulate(folder, "test", test)
+    spice.run(test, folder, "test", own_init=False)
     time, (vout,) = measure.read_columns(folder / "step.txt", 1)
     np.savetxt(folder / "tm_trace.csv", np.column_stack([time, vout]), fmt="%.9g", delimiter=",",
                header="time_s,vout_v", comments="")
@@ -76,7 +65,7 @@ def main():
     if predicted is None:
         print("error: the tester could not read the simulated trace")
         return 1
-    print(f"ratio = {float(lines[0].split('=')[1]) / fc:.6g}")
+    print(f"ratio = {predicted * tester.RATIO / fc:.6g}")
     print(f"error_pct = {100.0 * abs(predicted - fc) / fc:.6g}")
     print(f"signed_error_pct = {100.0 * (predicted - fc) / fc:.6g}")
     return 0

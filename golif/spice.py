@@ -46,17 +46,22 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, timeout=1800):
-    """Runs one deck in its own folder and returns ngspice's output."""
+def run(deck, folder, name="deck", own_init=True, timeout=1800):
+    """Runs one deck in its folder and returns ngspice's output.
+
+    With own_init False the start-up file comes from the caller's SPICE_USERINIT_DIR,
+    as it does inside a sign-off command bench."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "deck.spice").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
-                          timeout=timeout, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    failed = done.returncode != 0 or any(word in done.stdout + done.stderr
-                                         for word in ("Error", "error:", "Timestep too small", "aborted"))
-    if failed:
-        raise RuntimeError(f"ngspice failed in {folder}; see run.log")
+    environment = dict(os.environ)
+    if own_init:
+        (folder / ".spiceinit").write_text(spiceinit())
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    (folder / f"{name}.spice").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True,
+                          timeout=timeout, env=environment)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or any(word in log for word in ("Error", "error:", "Timestep too small", "aborted")):
+        raise RuntimeError(f"ngspice failed in {folder / name}.spice; see {name}.log")
     return done.stdout

@@ -12,7 +12,7 @@ With 450 um2 NMOS split units, 200 um2 PMOS mirror units and a 150 um2 input pai
 
 ## 3 Centre-frequency spread
 
-With the smaller OTA devices of entry 2, thirty mismatch samples at typ give a Marr f_c from 17.1 to 43.1 Hz (ac_marr bench, sigma/mean 0.32 against 0.03). Part of it was false operating points (entry 4). The rest comes from the base's pole pair near 32 Hz, whose peak overtakes the main lobe when the cells' gm are mismatched by about 2%, so the measured f_c jumps to 25 to 30 Hz. The row stays open until the OTA's split matching and the fit's robustness to that jump are reworked.
+With the smaller OTA devices of entry 2, thirty mismatch samples at typ first gave a Marr f_c from 17.1 to 43.1 Hz (ac_marr bench, schematic, sigma/mean 0.32 against 0.03). Part of it was false operating points (entry 4); with those fixed the spread is 0.098 (signoff run, schematic). The rest comes from the base's pole pair near 32 Hz, whose peak overtakes the main lobe in some samples, so the measured f_c jumps (26.9 Hz in one of the thirty samples). From the kit's mismatch coefficients each cell's gm sigma is estimated at 1.5 to 2% with these devices; that was not simulated on its own. The row stays open until the OTA's split matching and the fit's robustness to that jump are reworked.
 
 ## 4 False operating points
 
@@ -42,7 +42,7 @@ The first switch array wired its devices as drain, source, gate, while the kit's
 
 ## 10 Buffer phase margin
 
-The follower with only its 2 pF load had 38 degrees of margin in normal mode and -12 degrees in test mode at typ, because the OTA's split and mirror poles do not rise sixteenfold with the tail. A plain capacitor would have needed 30 to 45 pF. A series rhigh and cap_cmim from the output to VSS (2.0 MOhm, 8.0 pF) gives 90 degrees or more at every corner (buffer_loop bench). The rhigh was first sized from the nominal 1360 Ohm/sq, but the model gives about 1620 Ohm/sq at typ, which lifted the test-mode crossing to 18 kHz until the resistor was shortened.
+The follower with only its 2 pF load had 38 degrees of margin in normal mode and -12 degrees in test mode at typ, because the OTA's split and mirror poles do not rise sixteenfold with the tail. A plain capacitor would have needed 30 to 45 pF. A series rhigh and cap_cmim from the output to VSS (2.0 MOhm, 8.0 pF) gives 89 degrees or more at every corner (buffer_loop bench, schematic). The rhigh was first sized from the nominal 1360 Ohm/sq, but the model gives about 1620 Ohm/sq at typ, which lifted the test-mode crossing to 18 kHz until the resistor was shortened.
 
 ## 11 Tester smoothing bias
 
