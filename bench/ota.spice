@@ -9,8 +9,8 @@ vdd5n  vdd5n  0 {vdd}
 vdd5t  vdd5t  0 {vdd}
 vdd2   vdd2   0 {vdd}
 vdd20  vdd20  0 {vdd}
-vcm    inn    0 0.40
-vid    inp    inn 0
+vcm    inn    0 dc 0.40 ac 0
+vid    inp    inn dc 0 ac 0
 vbias  vo     0 0.40
 
 * tails
@@ -103,5 +103,73 @@ echo "gm_ns_normal_out_0v45 = $&gm_ns_normal_high"
 * offset referred to the input, normal mode
 let offset_mv_normal = -iout_na_zero*1e-9/(gm_ns_normal*1e-9)*1e3
 echo "offset_mv_normal = $&offset_mv_normal"
+
+* ------------------------------------------------------------------------------
+* AC transconductance from each input alone
+* ------------------------------------------------------------------------------
+* Near f_c in normal mode and near 16 f_c in test mode. The INN sweep drives
+* vcm and cancels it on INP through vid, so that INP stays at AC ground. Each
+* sweep's plot is named as it is made.
+alter vid acmag=1
+alter vcm acmag=0
+ac lin 3 20 320
+set from_inp = $curplot
+alter vid acmag=1
+alter @vid[acphase]=180
+alter vcm acmag=1
+ac lin 3 20 320
+set from_inn = $curplot
+
+let gm_inp_normal = {$from_inp}.i(vo5n)[0]
+let gm_inn_normal = -{$from_inn}.i(vo5n)[0]
+let gm_inp_test = {$from_inp}.i(vo5t)[2]
+let gm_inn_test = -{$from_inn}.i(vo5t)[2]
+let gm_ns_inp_normal = abs(gm_inp_normal)*1e9
+let gm_ns_inn_normal = abs(gm_inn_normal)*1e9
+let gm_ns_inp_test = abs(gm_inp_test)*1e9
+let gm_ns_inn_test = abs(gm_inn_test)*1e9
+let phase_inp_deg_normal = cph(gm_inp_normal)*180/pi
+let phase_inn_deg_normal = cph(gm_inn_normal)*180/pi
+let phase_inp_deg_test = cph(gm_inp_test)*180/pi
+let phase_inn_deg_test = cph(gm_inn_test)*180/pi
+let imbalance_pct_normal = (gm_ns_inp_normal/gm_ns_inn_normal - 1)*100
+let imbalance_pct_test = (gm_ns_inp_test/gm_ns_inn_test - 1)*100
+echo "gm_ns_inp_normal = $&gm_ns_inp_normal"
+echo "gm_ns_inn_normal = $&gm_ns_inn_normal"
+echo "phase_inp_deg_normal = $&phase_inp_deg_normal"
+echo "phase_inn_deg_normal = $&phase_inn_deg_normal"
+echo "imbalance_pct_normal = $&imbalance_pct_normal"
+echo "gm_ns_inp_test = $&gm_ns_inp_test"
+echo "gm_ns_inn_test = $&gm_ns_inn_test"
+echo "phase_inp_deg_test = $&phase_inp_deg_test"
+echo "phase_inn_deg_test = $&phase_inn_deg_test"
+echo "imbalance_pct_test = $&imbalance_pct_test"
+
+* ------------------------------------------------------------------------------
+* ratio devices, test mode against normal mode
+* ------------------------------------------------------------------------------
+* gm/I of the devices that set the split and mirror ratios, from the operating
+* point of the 5-unit OTA in each mode. The composite NMOS devices are judged
+* by their lower device, which holds the gate area.
+op
+let split_a_normal = @n.x5n.xmadl.nsg13_lv_nmos[gm]/@n.x5n.xmadl.nsg13_lv_nmos[ids]
+let split_a_test = @n.x5t.xmadl.nsg13_lv_nmos[gm]/@n.x5t.xmadl.nsg13_lv_nmos[ids]
+let turn_b_normal = @n.x5n.xmbdl.nsg13_lv_nmos[gm]/@n.x5n.xmbdl.nsg13_lv_nmos[ids]
+let turn_b_test = @n.x5t.xmbdl.nsg13_lv_nmos[gm]/@n.x5t.xmbdl.nsg13_lv_nmos[ids]
+let split_b_normal = @n.x5n.xmpd.nsg13_lv_pmos[gm]/@n.x5n.xmpd.nsg13_lv_pmos[ids]
+let split_b_test = @n.x5t.xmpd.nsg13_lv_pmos[gm]/@n.x5t.xmpd.nsg13_lv_pmos[ids]
+let gm_per_i_ratio_split_a = split_a_test/split_a_normal
+let gm_per_i_ratio_turn_b = turn_b_test/turn_b_normal
+let gm_per_i_ratio_split_b = split_b_test/split_b_normal
+echo "gm_per_i_normal_split_a = $&split_a_normal"
+echo "gm_per_i_ratio_split_a = $&gm_per_i_ratio_split_a"
+echo "gm_per_i_ratio_turn_b = $&gm_per_i_ratio_turn_b"
+echo "gm_per_i_ratio_split_b = $&gm_per_i_ratio_split_b"
+let diode_a_mv_normal = v(x5n.da)*1e3
+let diode_a_mv_test = v(x5t.da)*1e3
+let diode_p_mv_normal = (v(vdd5n) - v(x5n.dp))*1e3
+echo "diode_a_mv_normal = $&diode_a_mv_normal"
+echo "diode_a_mv_test = $&diode_a_mv_test"
+echo "diode_p_mv_normal = $&diode_p_mv_normal"
 .endc
 .end
