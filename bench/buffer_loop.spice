@@ -3,7 +3,7 @@ Golif output buffer loop gain with its 2 pF load
 * buffer_loop.spice: output buffer loop gain with its load
 * ------------------------------------------------------------------------------
 .include ../netlist/golif_bias.spice
-.include ../netlist/golif_ota.spice
+.include ../netlist/golif_buf.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -23,7 +23,7 @@ rsource source in 100k
 
 * buffer, loop opened by Middlebrook's double injection at INN
 * vinj and iinj are both zero at DC, so the follower keeps its operating point.
-xota vdd vss in inn out tail golif_ota
+xota vdd vss in inn out tail golif_buf_ota
 vinj inn out dc 0 ac 0
 iinj 0 inn dc 0 ac 0
 cload out 0 2p

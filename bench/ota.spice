@@ -3,6 +3,7 @@ Golif OTA testbench: gm, inversion level, headroom, gain and range
 * ota.spice: Golif OTA transconductance, headroom and gain testbench
 * ------------------------------------------------------------------------------
 .include ../netlist/golif_ota.spice
+.include ../netlist/golif_buf.spice
 
 * supplies and common mode
 vdd5n  vdd5n  0 {vdd}
@@ -32,7 +33,7 @@ vst20   t20   p20  0
 x5n vdd5n 0 inp inn o5n p5n golif_ota
 x5t vdd5t 0 inp inn o5t p5t golif_ota
 x2  vdd2  0 inp inn o2  p2  golif_ota
-x20 vdd20 0 inp inn o20 p20 golif_ota
+x20 vdd20 0 inp inn o20 p20 golif_buf_ota
 
 * output ammeters and integrating capacitors
 vo5n o5n vo 0
@@ -64,9 +65,9 @@ echo "supply_na_test = $&supply_na_test"
 echo "tail_vsd_test = $&tail_vsd_test"
 echo "tail_vsd_normal = $&tail_vsd_normal"
 
-* inversion level of the input pair, 194 nA a square (typ table, L = 5 um), W/L = 6
-let ic_normal = i(vst5n)[idle]/2/(194n*6)
-let ic_test = i(vst5t)[idle]/2/(194n*6)
+* inversion level of the input pair, 194 nA a square (typ table, L = 5 um), W/L = 3
+let ic_normal = i(vst5n)[idle]/2/(194n*3)
+let ic_test = i(vst5t)[idle]/2/(194n*3)
 echo "ic_normal = $&ic_normal"
 echo "ic_test = $&ic_test"
 
@@ -97,6 +98,12 @@ let gain_db_normal = 20*log10(abs(gm_ns_normal*1e-9/gout_normal))
 let gm_ns_normal_low = (i(vo5n)[21] - i(vo5n)[19])/2m*1e9
 let gm_ns_normal_high = (i(vo5n)[2*mid+21] - i(vo5n)[2*mid+19])/2m*1e9
 echo "gain_db_normal = $&gain_db_normal"
+let gout_2 = -(i(vo2)[2*mid+20] - i(vo2)[20])/0.1
+let gain_db_2 = 20*log10(abs(gm_ns_2*1e-9/gout_2))
+let gout_test = -(i(vo5t)[2*mid+20] - i(vo5t)[20])/0.1
+let gain_db_test = 20*log10(abs(gm_ns_test*1e-9/gout_test))
+echo "gain_db_2 = $&gain_db_2"
+echo "gain_db_test = $&gain_db_test"
 echo "gm_ns_normal_out_0v35 = $&gm_ns_normal_low"
 echo "gm_ns_normal_out_0v45 = $&gm_ns_normal_high"
 
@@ -120,11 +127,18 @@ alter vcm acmag=1
 ac lin 3 20 320
 set from_inn = $curplot
 
+* Gate tunnelling through the pair's gate-source overlap joins INP and INN
+* through TAIL, a conductance of its own between the integrator's inputs. It is
+* read from the real part of the current that vid drives into four OTAs.
+let gin_ps = -real({$from_inp}.i(vid)[0])/4*1e12
+echo "gin_ps = $&gin_ps"
 let gm_inp_normal = {$from_inp}.i(vo5n)[0]
 let gm_inn_normal = -{$from_inn}.i(vo5n)[0]
 let gm_inp_test = {$from_inp}.i(vo5t)[2]
 let gm_inn_test = -{$from_inn}.i(vo5t)[2]
 let gm_ns_inp_normal = abs(gm_inp_normal)*1e9
+let phase_inp_deg_2 = cph({$from_inp}.i(vo2)[0])*180/pi
+echo "phase_inp_deg_2 = $&phase_inp_deg_2"
 let gm_ns_inn_normal = abs(gm_inn_normal)*1e9
 let gm_ns_inp_test = abs(gm_inp_test)*1e9
 let gm_ns_inn_test = abs(gm_inn_test)*1e9

@@ -4,6 +4,7 @@ Golif OTA matching: seven integrator OTAs on the bias array
 * ------------------------------------------------------------------------------
 .include ../netlist/golif_bias.spice
 .include ../netlist/golif_ota.spice
+.include ../netlist/golif_buf.spice
 
 .param tm=0
 
@@ -12,6 +13,7 @@ vdd    vdd   0    {vdd}
 vcm    vcm   0    0.40
 vhold  hold  0    0.40
 vinput inp   vcm  dc 0 ac 1
+vminus inn   vcm  dc 0 ac 0
 
 * PTAT reference through its own source impedance, as in the filter fixture
 biptat iptat 0    i = 8n*(temper+273.15)/300.15
@@ -22,18 +24,18 @@ vtm    tm    0    {tm*vdd}
 * bias array with g_a's and the buffer's tails loaded by their own OTAs
 xbias vdd 0 iptat tm t1 t2 t3 t4 t5 t6 t7 ta tb golif_bias
 xga   vdd 0 vcm vcm oa ta golif_ota
-xbuf  vdd 0 vcm vcm ob tb golif_ota
+xbuf  vdd 0 vcm vcm ob tb golif_buf_ota
 voa   oa  hold 0
 vob   ob  hold 0
 
 * integrators, each output held at 0.40 V through an ammeter
-xint1 vdd 0 inp vcm o1 t1 golif_ota
-xint2 vdd 0 inp vcm o2 t2 golif_ota
-xint3 vdd 0 inp vcm o3 t3 golif_ota
-xint4 vdd 0 inp vcm o4 t4 golif_ota
-xint5 vdd 0 inp vcm o5 t5 golif_ota
-xint6 vdd 0 inp vcm o6 t6 golif_ota
-xint7 vdd 0 inp vcm o7 t7 golif_ota
+xint1 vdd 0 inp inn o1 t1 golif_ota
+xint2 vdd 0 inp inn o2 t2 golif_ota
+xint3 vdd 0 inp inn o3 t3 golif_ota
+xint4 vdd 0 inp inn o4 t4 golif_ota
+xint5 vdd 0 inp inn o5 t5 golif_ota
+xint6 vdd 0 inp inn o6 t6 golif_ota
+xint7 vdd 0 inp inn o7 t7 golif_ota
 vo1 o1 hold 0
 vo2 o2 hold 0
 vo3 o3 hold 0
@@ -56,24 +58,24 @@ cw_t7 t7 0 10f
 .nodeset v(xbias.ref_switched)={0.6928+tm*(vdd-0.6928)}
 .nodeset v(t1)={0.551+0.088*tm} v(t2)={0.551+0.088*tm} v(t3)={0.551+0.088*tm} v(t4)={0.551+0.088*tm}
 .nodeset v(t5)={0.551+0.088*tm} v(t6)={0.551+0.088*tm} v(t7)={0.551+0.088*tm} v(ta)={0.522+0.088*tm} v(tb)={0.596+0.088*tm}
-.nodeset v(xint1.da)={0.084+0.104*tm} v(xint1.db)={0.089+0.104*tm} v(xint1.xad)={0.058+0.030*tm} v(xint1.xbd)={0.063+0.029*tm}
-.nodeset v(xint1.xao)={0.075+0.017*tm} v(xint1.xbo)={0.087+0.016*tm} v(xint1.dp)={vdd-0.235-0.092*tm}
-.nodeset v(xint2.da)={0.084+0.104*tm} v(xint2.db)={0.089+0.104*tm} v(xint2.xad)={0.058+0.030*tm} v(xint2.xbd)={0.063+0.029*tm}
-.nodeset v(xint2.xao)={0.075+0.017*tm} v(xint2.xbo)={0.087+0.016*tm} v(xint2.dp)={vdd-0.235-0.092*tm}
-.nodeset v(xint3.da)={0.084+0.104*tm} v(xint3.db)={0.089+0.104*tm} v(xint3.xad)={0.058+0.030*tm} v(xint3.xbd)={0.063+0.029*tm}
-.nodeset v(xint3.xao)={0.075+0.017*tm} v(xint3.xbo)={0.087+0.016*tm} v(xint3.dp)={vdd-0.235-0.092*tm}
-.nodeset v(xint4.da)={0.084+0.104*tm} v(xint4.db)={0.089+0.104*tm} v(xint4.xad)={0.058+0.030*tm} v(xint4.xbd)={0.063+0.029*tm}
-.nodeset v(xint4.xao)={0.075+0.017*tm} v(xint4.xbo)={0.087+0.016*tm} v(xint4.dp)={vdd-0.235-0.092*tm}
-.nodeset v(xint5.da)={0.084+0.104*tm} v(xint5.db)={0.089+0.104*tm} v(xint5.xad)={0.058+0.030*tm} v(xint5.xbd)={0.063+0.029*tm}
-.nodeset v(xint5.xao)={0.075+0.017*tm} v(xint5.xbo)={0.087+0.016*tm} v(xint5.dp)={vdd-0.235-0.092*tm}
-.nodeset v(xint6.da)={0.084+0.104*tm} v(xint6.db)={0.089+0.104*tm} v(xint6.xad)={0.058+0.030*tm} v(xint6.xbd)={0.063+0.029*tm}
-.nodeset v(xint6.xao)={0.075+0.017*tm} v(xint6.xbo)={0.087+0.016*tm} v(xint6.dp)={vdd-0.235-0.092*tm}
-.nodeset v(xint7.da)={0.084+0.104*tm} v(xint7.db)={0.089+0.104*tm} v(xint7.xad)={0.058+0.030*tm} v(xint7.xbd)={0.063+0.029*tm}
-.nodeset v(xint7.xao)={0.075+0.017*tm} v(xint7.xbo)={0.087+0.016*tm} v(xint7.dp)={vdd-0.235-0.092*tm}
-.nodeset v(xga.da)={0.058+0.09*tm} v(xga.db)={0.062+0.09*tm} v(xga.xad)={0.046+0.035*tm} v(xga.xbd)={0.050+0.035*tm}
-.nodeset v(xga.xao)={0.075+0.012*tm} v(xga.xbo)={0.086+0.012*tm} v(xga.dp)={vdd-0.210-0.09*tm}
-.nodeset v(xbuf.da)={0.130+0.11*tm} v(xbuf.db)={0.135+0.11*tm} v(xbuf.xad)={0.072+0.03*tm} v(xbuf.xbd)={0.076+0.03*tm}
-.nodeset v(xbuf.xao)={0.079+0.015*tm} v(xbuf.xbo)={0.091+0.015*tm} v(xbuf.dp)={vdd-0.278-0.11*tm}
+.nodeset v(xint1.da)={0.078+0.104*tm} v(xint1.db)={0.083+0.104*tm} v(xint1.xad)={0.053+0.030*tm} v(xint1.xbd)={0.057+0.030*tm}
+.nodeset v(xint1.xao)={0.070+0.017*tm} v(xint1.xbo)={0.081+0.017*tm} v(xint1.dp)={vdd-0.237-0.091*tm}
+.nodeset v(xint2.da)={0.078+0.104*tm} v(xint2.db)={0.083+0.104*tm} v(xint2.xad)={0.053+0.030*tm} v(xint2.xbd)={0.057+0.030*tm}
+.nodeset v(xint2.xao)={0.070+0.017*tm} v(xint2.xbo)={0.081+0.017*tm} v(xint2.dp)={vdd-0.237-0.091*tm}
+.nodeset v(xint3.da)={0.078+0.104*tm} v(xint3.db)={0.083+0.104*tm} v(xint3.xad)={0.053+0.030*tm} v(xint3.xbd)={0.057+0.030*tm}
+.nodeset v(xint3.xao)={0.070+0.017*tm} v(xint3.xbo)={0.081+0.017*tm} v(xint3.dp)={vdd-0.237-0.091*tm}
+.nodeset v(xint4.da)={0.078+0.104*tm} v(xint4.db)={0.083+0.104*tm} v(xint4.xad)={0.053+0.030*tm} v(xint4.xbd)={0.057+0.030*tm}
+.nodeset v(xint4.xao)={0.070+0.017*tm} v(xint4.xbo)={0.081+0.017*tm} v(xint4.dp)={vdd-0.237-0.091*tm}
+.nodeset v(xint5.da)={0.078+0.104*tm} v(xint5.db)={0.083+0.104*tm} v(xint5.xad)={0.053+0.030*tm} v(xint5.xbd)={0.057+0.030*tm}
+.nodeset v(xint5.xao)={0.070+0.017*tm} v(xint5.xbo)={0.081+0.017*tm} v(xint5.dp)={vdd-0.237-0.091*tm}
+.nodeset v(xint6.da)={0.078+0.104*tm} v(xint6.db)={0.083+0.104*tm} v(xint6.xad)={0.053+0.030*tm} v(xint6.xbd)={0.057+0.030*tm}
+.nodeset v(xint6.xao)={0.070+0.017*tm} v(xint6.xbo)={0.081+0.017*tm} v(xint6.dp)={vdd-0.237-0.091*tm}
+.nodeset v(xint7.da)={0.078+0.104*tm} v(xint7.db)={0.083+0.104*tm} v(xint7.xad)={0.053+0.030*tm} v(xint7.xbd)={0.057+0.030*tm}
+.nodeset v(xint7.xao)={0.070+0.017*tm} v(xint7.xbo)={0.081+0.017*tm} v(xint7.dp)={vdd-0.237-0.091*tm}
+.nodeset v(xga.da)={0.053+0.090*tm} v(xga.db)={0.057+0.090*tm} v(xga.xad)={0.041+0.035*tm} v(xga.xbd)={0.045+0.035*tm}
+.nodeset v(xga.xao)={0.069+0.012*tm} v(xga.xbo)={0.081+0.012*tm} v(xga.dp)={vdd-0.213-0.090*tm}
+.nodeset v(xbuf.da)={0.124+0.110*tm} v(xbuf.db)={0.129+0.110*tm} v(xbuf.xad)={0.067+0.030*tm} v(xbuf.xbd)={0.071+0.030*tm}
+.nodeset v(xbuf.xao)={0.074+0.015*tm} v(xbuf.xbo)={0.085+0.015*tm} v(xbuf.dp)={vdd-0.280-0.110*tm}
 
 .control
 set num_threads=1
@@ -95,6 +97,22 @@ echo "gm4_ns = $&gm4_ns"
 echo "gm5_ns = $&gm5_ns"
 echo "gm6_ns = $&gm6_ns"
 echo "gm7_ns = $&gm7_ns"
+
+* AC gm at f_c from each input alone, integrator 1
+ac lin 1 20 20
+let gm_ns_inp_20hz = abs(i(vo1))*1e9
+let phase_inp_deg_20hz = cph(i(vo1))*180/pi
+echo "gm_ns_inp_20hz = $&gm_ns_inp_20hz"
+echo "phase_inp_deg_20hz = $&phase_inp_deg_20hz"
+alter vinput acmag=0
+alter vminus acmag=1
+ac lin 1 20 20
+let gm_ns_inn_20hz = abs(i(vo1))*1e9
+let phase_inn_deg_20hz = cph(-i(vo1))*180/pi
+echo "gm_ns_inn_20hz = $&gm_ns_inn_20hz"
+echo "phase_inn_deg_20hz = $&phase_inn_deg_20hz"
+alter vinput acmag=1
+alter vminus acmag=0
 
 * test mode, by parameter and reset
 alterparam tm=1

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# fit.py: seventh-order denominator and delay by global search
+# fit.py: seventh-order base and delay for the measured integrators
 # ------------------------------------------------------------------------------
 import argparse
 import json
@@ -14,15 +14,54 @@ from golif import wavelet
 ORDER = 7
 WINDOW = 40.0
 POINTS = 2000
-SENSITIVITY_WEIGHT = 0.2
 SEED = 20
-GENERATIONS = 300
+GENERATIONS = 200
 POPULATION = 15
+
+# ------------------------------------------------------------------------------
+# integrators as measured
+# ------------------------------------------------------------------------------
+# From the ota bench at typ (signoff sim signoff/golif.toml ota --corner typ,
+# schematic): phase_inp_deg_normal = -2.80 at 20 Hz, taken as one pole at
+# f_c / tan(2.80 deg); phase_inp_deg_2 = -5.24 for g_a on two units;
+# gain_db_normal = 51.9 and gain_db_2 = 48.0; gin_ps = 2.28 of gate tunnelling
+# between the inputs against gm_ns_normal = 6.74.
+EXCESS_PHASE_DEG = 2.80
+GA_EXCESS_PHASE_DEG = 5.24
+DC_GAIN_DB = 51.9
+GA_GAIN_DB = 48.0
+INPUT_CONDUCTANCE = 2.28e-12 / 6.74e-9
+GA_RATIO = 0.4
+
+# ------------------------------------------------------------------------------
+# search targets
+# ------------------------------------------------------------------------------
+# The circuit keeps about 3 points of the 15% Marr row, so the base stays under
+# 12% and trades the rest for a low RSS of the sensitivities.
+MARR_CAP_PCT = 12.0
+GAUSS_CAP_PCT = 9.5
+CAP_WEIGHT = 4.0
+PEAK_MARGIN_DB = 1.5
+MARGIN_WEIGHT = 2.0
+ROBUST_STEP = 0.01
 
 # pole bounds in the unit of time where a = 1 (three pairs and one real pole)
 BOUNDS = [(-1.5, -0.05), (0.05, 4.0)] * 3 + [(-2.0, -0.05)]
 
 
+def pole_ratio():
+    """f_p / f_c of the single pole that gives the measured excess phase at f_c."""
+    return 1.0 / math.tan(math.radians(EXCESS_PHASE_DEG))
+
+
+def ga_pole_scale():
+    """g_a's pole over the integrators' pole."""
+    return math.tan(math.radians(EXCESS_PHASE_DEG)) / math.tan(math.radians(GA_EXCESS_PHASE_DEG))
+
+
+# ------------------------------------------------------------------------------
+# ideal base
+# ------------------------------------------------------------------------------
 def coefficients_from_poles(parameters):
     """B_0 = 1 ... B_7 of D(s) = prod(1 - s/p)."""
     poles = []
@@ -63,7 +102,7 @@ def centre_frequency(coefficients):
 
 
 def sensitivities(coefficients, step=1e-4):
-    """S_j = d ln f_c / d ln g_j, with tau_j = C_j / g_j."""
+    """S_j = d ln f_c / d ln g_j of the ideal base, with tau_j = C_j / g_j."""
     taus = time_constants(coefficients)
     result = []
     for index in range(ORDER):
@@ -76,30 +115,167 @@ def sensitivities(coefficients, step=1e-4):
     return np.array(result)
 
 
-def errors(coefficients):
-    """Both modes' L2 errors (percent) with the wavelet scaled to this base's own Marr f_c."""
-    fc = centre_frequency(coefficients)
+# ------------------------------------------------------------------------------
+# filter with measured integrators
+# ------------------------------------------------------------------------------
+class Filter:
+    """State-space IFLF whose OTAs carry one excess pole and a finite DC gain.
+
+    The states are the seven nodes and each OTA's filtered input; g_a's own pole
+    is applied to the input. gains scales each integrator's gm, as mismatch
+    would, and leaves the poles, which the OTA's internal nodes set, alone."""
+
+    def __init__(self, taus, pole, gains=None):
+        self.taus = np.asarray(taus, dtype=float)
+        self.pole = float(pole)
+        gains = np.ones(ORDER) if gains is None else np.asarray(gains, dtype=float)
+        self.gains = gains
+        self.cache = {}
+
+    def matrix(self, gains):
+        loss = 10.0 ** (-DC_GAIN_DB / 20.0)
+        link = INPUT_CONDUCTANCE
+        last = ORDER - 1
+        matrix = np.zeros((2 * ORDER, 2 * ORDER))
+        for index in range(ORDER):
+            rate = 1.0 / self.taus[index]
+            matrix[index, ORDER + index] = gains[index] * rate
+            matrix[index, index] -= rate * loss
+
+            # integrator j's input link joins X_(j-1) (VCM for j = 1) to X7
+            if index > 0:
+                matrix[index - 1, index - 1] -= link / self.taus[index - 1]
+                matrix[index - 1, last] += link / self.taus[index - 1]
+                matrix[last, index - 1] += link / self.taus[last]
+            matrix[last, last] -= link / self.taus[last]
+
+            matrix[ORDER + index, ORDER + index] = -self.pole
+            if index > 0:
+                matrix[ORDER + index, index - 1] += self.pole
+            matrix[ORDER + index, last] -= self.pole
+        return matrix
+
+    def expansion(self, mode):
+        """Poles and residues of X7 / VIN with g_a = g (the gain cancels in every figure)."""
+        if mode in self.cache:
+            return self.cache[mode]
+        if mode not in wavelet.MODES:
+            raise ValueError(f"unknown mode {mode!r}")
+        tap = 2 if mode == "marr" else 1
+        drive = np.zeros(2 * ORDER)
+        drive[tap] = (-1.0 if mode == "marr" else 1.0) / self.taus[tap]
+
+        # g_a's output conductance loads the tap node
+        matrix = self.matrix(self.gains)
+        matrix[tap, tap] -= GA_RATIO * 10.0 ** (-GA_GAIN_DB / 20.0) / self.taus[tap]
+        eigenvalues, vectors = np.linalg.eig(matrix)
+        if np.any(eigenvalues.real >= 0):
+            raise ValueError("the filter with its excess poles is unstable")
+        core = vectors[ORDER - 1, :] * (np.linalg.solve(vectors, drive))
+
+        # g_a's pole in series: r w / ((s + w)(s - p)) in partial fractions
+        input_pole = self.pole * ga_pole_scale()
+        scaled = core * input_pole / (eigenvalues + input_pole)
+        result = (np.append(eigenvalues, -input_pole), np.append(scaled, -np.sum(scaled)))
+        self.cache[mode] = result
+        return result
+
+    def response(self, mode, omega):
+        poles, residues = self.expansion(mode)
+        s = 1j * np.atleast_1d(np.asarray(omega, dtype=float))
+        return np.sum(residues[None, :] / (s[:, None] - poles[None, :]), axis=1)
+
+    def impulse(self, mode, time):
+        poles, residues = self.expansion(mode)
+        return np.real(np.exp(np.outer(time, poles)) @ residues)
+
+    def log_magnitude(self, log_omega):
+        return float(np.log(np.abs(self.response("marr", math.exp(log_omega))[0])))
+
+    def peaks(self, low=0.01, high=10.0, points=500):
+        """Marr centre frequency (Hz) and the margin of its peak over the next local maximum (dB)."""
+        frequency = np.geomspace(low, high, points)
+        magnitude = np.abs(self.response("marr", 2.0 * math.pi * frequency))
+        index = int(np.argmax(magnitude))
+        if index in (0, points - 1):
+            raise ValueError("the Marr peak lies at the edge of the search range")
+        inner = (magnitude[1:-1] > magnitude[:-2]) & (magnitude[1:-1] >= magnitude[2:])
+        others = [magnitude[1 + place] for place in np.flatnonzero(inner) if 1 + place != index]
+        margin = 20.0 * math.log10(magnitude[index] / max(others)) if others else 60.0
+        bracket = (math.log(2.0 * math.pi * frequency[index - 1]), math.log(2.0 * math.pi * frequency[index + 1]))
+        found = optimize.minimize_scalar(lambda value: -self.log_magnitude(value), bounds=bracket,
+                                         method="bounded", options={"xatol": 1e-10})
+        return math.exp(found.x) / (2.0 * math.pi), margin
+
+    def slope(self, log_omega, step=1e-3):
+        return (self.log_magnitude(log_omega + step) - self.log_magnitude(log_omega - step)) / (2.0 * step)
+
+
+def circuit(taus, gains=None, ratio=None):
+    """The filter with its excess pole at ratio x f_c of that same filter, and its f_c (Hz) and margin."""
+    ratio = pole_ratio() if ratio is None else ratio
+    fc = centre_frequency(coefficients_from_taus(taus))
+    for _ in range(4):
+        model = Filter(taus, 2.0 * math.pi * ratio * fc, gains=gains)
+        fc, margin = model.peaks()
+    return model, fc, margin
+
+
+def circuit_sensitivities(model, fc, step=1e-4):
+    """S_j of the modelled filter: the shift of its Marr peak, by one Newton step, as g_j moves."""
+    centre = math.log(2.0 * math.pi * fc)
+    curvature = (model.slope(centre + 1e-3) - model.slope(centre - 1e-3)) / 2e-3
+    result = []
+    for index in range(ORDER):
+        shifts = []
+        for sign in (1.0, -1.0):
+            gains = np.ones(ORDER)
+            gains[index] = 1.0 + sign * step
+            moved = Filter(model.taus, model.pole, gains=gains)
+            shifts.append(-moved.slope(centre) / curvature)
+        result.append((shifts[0] - shifts[1]) / (2.0 * step))
+    return np.array(result)
+
+
+def jumps(model, fc, step=ROBUST_STEP):
+    """Largest relative move of the Marr peak when one cell's gm moves by +-step."""
+    largest = 0.0
+    for index in range(ORDER):
+        for sign in (1.0, -1.0):
+            gains = np.ones(ORDER)
+            gains[index] = 1.0 + sign * step
+            moved, _ = Filter(model.taus, model.pole, gains=gains).peaks()
+            largest = max(largest, abs(moved / fc - 1.0))
+    return largest
+
+
+def errors(coefficients, ratio=None):
+    """Both modes' L2 errors (percent) of the modelled filter, its Marr f_c and peak margin."""
+    model, fc, margin = circuit(time_constants(coefficients), ratio=ratio)
+    if 12.0 * wavelet.F_PSI_MARR / fc > WINDOW:
+        raise ValueError("the wavelet at this centre frequency is longer than the window")
     time = np.linspace(0.0, WINDOW, POINTS)
-    den = wavelet.denominator(coefficients)
-    found = {}
-    for mode in wavelet.MODES:
-        response = wavelet.impulse(wavelet.numerator(mode, coefficients), den, time)
-        found[mode] = wavelet.l2_error(time, response, mode, fc)
-    return fc, found
+    found = {mode: wavelet.l2_error(time, model.impulse(mode, time), mode, fc) for mode in wavelet.MODES}
+    return model, fc, margin, found
+
+
+def cost(marr, gauss, spread, margin):
+    return (spread
+            + CAP_WEIGHT * (max(0.0, marr - MARR_CAP_PCT) + max(0.0, gauss - GAUSS_CAP_PCT))
+            + MARGIN_WEIGHT * max(0.0, PEAK_MARGIN_DB - margin))
 
 
 def objective(parameters):
     coefficients = coefficients_from_poles(parameters)
     try:
-        _, found = errors(coefficients)
-        spread = float(np.sqrt(np.sum(sensitivities(coefficients) ** 2)))
+        model, fc, margin, found = errors(coefficients)
+        spread = float(np.sqrt(np.sum(circuit_sensitivities(model, fc) ** 2)))
     except ValueError:
         return 400.0
-    _, largest = wavelet.worst({mode: value[0] for mode, value in found.items()})
-    return largest + SENSITIVITY_WEIGHT * spread
+    return cost(found["marr"][0], found["gauss"][0], spread, margin)
 
 
-def search(generations=GENERATIONS, seed=SEED, polish=4000):
+def search(generations=GENERATIONS, seed=SEED, polish=3000):
     result = optimize.differential_evolution(objective, BOUNDS, seed=seed, maxiter=generations,
                                              popsize=POPULATION, tol=1e-8, polish=False, workers=1,
                                              updating="immediate", init="sobol")
@@ -110,34 +286,60 @@ def search(generations=GENERATIONS, seed=SEED, polish=4000):
 
 def report(parameters):
     coefficients = coefficients_from_poles(parameters)
-    fc, found = errors(coefficients)
-    spread = sensitivities(coefficients)
+    model, fc, margin, found = errors(coefficients)
+    spread = circuit_sensitivities(model, fc)
+    rss = float(np.sqrt(np.sum(spread ** 2)))
+    _, ideal = errors_ideal(coefficients)
     return {
         "generated": "written by make fit (python3 -m golif.fit); do not edit by hand",
         "seed": SEED,
         "generations": GENERATIONS,
-        "sensitivity_weight": SENSITIVITY_WEIGHT,
+        "excess_phase_deg": EXCESS_PHASE_DEG,
+        "pole_ratio": pole_ratio(),
+        "dc_gain_db": DC_GAIN_DB,
         "poles": [[float(parameters[2 * index]), float(parameters[2 * index + 1])] for index in range(3)]
                  + [[float(parameters[6]), 0.0]],
         "coefficients": [float(value) for value in coefficients],
         "taus": [float(value) for value in time_constants(coefficients)],
         "fc_normalised": fc,
+        "fc_ideal_normalised": centre_frequency(coefficients),
         "delay_marr": found["marr"][1],
         "delay_gauss": found["gauss"][1],
         "l2_marr_pct": found["marr"][0],
         "l2_gauss_pct": found["gauss"][0],
+        "l2_marr_ideal_pct": ideal["marr"][0],
+        "l2_gauss_ideal_pct": ideal["gauss"][0],
+        "peak_margin_db": margin,
+        "jump_at_step": jumps(model, fc),
         "sensitivities": [float(value) for value in spread],
-        "sensitivity_rss": float(np.sqrt(np.sum(spread ** 2))),
+        "sensitivity_rss": rss,
+        "cost": cost(found["marr"][0], found["gauss"][0], rss, margin),
     }
 
 
+def errors_ideal(coefficients):
+    """Both modes' L2 errors (percent) of the ideal base, with the wavelet scaled to its own f_c."""
+    fc = centre_frequency(coefficients)
+    time = np.linspace(0.0, WINDOW, POINTS)
+    den = wavelet.denominator(coefficients)
+    found = {}
+    for mode in wavelet.MODES:
+        response = wavelet.impulse(wavelet.numerator(mode, coefficients), den, time)
+        found[mode] = wavelet.l2_error(time, response, mode, fc)
+    return fc, found
+
+
 def show(result):
-    print(f"Marr L2 error      {result['l2_marr_pct']:6.2f} %")
-    print(f"Gaussian L2 error  {result['l2_gauss_pct']:6.2f} %")
+    print(f"excess pole        f_p/f_c {result['pole_ratio']:.1f} ({result['excess_phase_deg']:.2f} deg at f_c), "
+          f"DC gain {result['dc_gain_db']:.1f} dB")
+    print(f"Marr L2 error      {result['l2_marr_pct']:6.2f} %   (ideal integrators {result['l2_marr_ideal_pct']:.2f} %)")
+    print(f"Gaussian L2 error  {result['l2_gauss_pct']:6.2f} %   (ideal integrators {result['l2_gauss_ideal_pct']:.2f} %)")
     print(f"Marr f_c at a = 1  {result['fc_normalised']:.5f}   delay {result['delay_marr']:.3f}")
+    print(f"peak margin        {result['peak_margin_db']:.2f} dB, largest move for one cell at "
+          f"+-{100 * ROBUST_STEP:.0f}%: {100 * result['jump_at_step']:.2f} %")
     print("S_j                " + " ".join(f"{value:+.2f}" for value in result["sensitivities"]))
     print(f"RSS of S_j         {result['sensitivity_rss']:.2f}")
-    print("B_k                " + " ".join(f"{value:.5g}" for value in result["coefficients"][1:]))
+    print("tau_j              " + " ".join(f"{value:.5g}" for value in result["taus"]))
 
 
 def main():
