@@ -44,21 +44,21 @@ cload  vout    0       2p
 .nodeset v(xdut.t1)={0.551+0.088*tm} v(xdut.t2)={0.551+0.088*tm} v(xdut.t3)={0.551+0.088*tm}
 .nodeset v(xdut.t4)={0.551+0.088*tm} v(xdut.t5)={0.551+0.088*tm} v(xdut.t6)={0.551+0.088*tm}
 .nodeset v(xdut.t7)={0.551+0.088*tm} v(xdut.ta)={0.522+0.088*tm} v(xdut.tb)={0.596+0.088*tm}
-.nodeset v(xdut.xint1.da)={0.078+0.104*tm} v(xdut.xint1.db)={0.083+0.104*tm} v(xdut.xint1.xad)={0.053+0.030*tm} v(xdut.xint1.xbd)={0.057+0.030*tm}
-.nodeset v(xdut.xint1.xao)={0.070+0.017*tm} v(xdut.xint1.xbo)={0.081+0.017*tm} v(xdut.xint1.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xdut.xint2.da)={0.078+0.104*tm} v(xdut.xint2.db)={0.083+0.104*tm} v(xdut.xint2.xad)={0.053+0.030*tm} v(xdut.xint2.xbd)={0.057+0.030*tm}
-.nodeset v(xdut.xint2.xao)={0.070+0.017*tm} v(xdut.xint2.xbo)={0.081+0.017*tm} v(xdut.xint2.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xdut.xint3.da)={0.078+0.104*tm} v(xdut.xint3.db)={0.083+0.104*tm} v(xdut.xint3.xad)={0.053+0.030*tm} v(xdut.xint3.xbd)={0.057+0.030*tm}
-.nodeset v(xdut.xint3.xao)={0.070+0.017*tm} v(xdut.xint3.xbo)={0.081+0.017*tm} v(xdut.xint3.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xdut.xint4.da)={0.078+0.104*tm} v(xdut.xint4.db)={0.083+0.104*tm} v(xdut.xint4.xad)={0.053+0.030*tm} v(xdut.xint4.xbd)={0.057+0.030*tm}
-.nodeset v(xdut.xint4.xao)={0.070+0.017*tm} v(xdut.xint4.xbo)={0.081+0.017*tm} v(xdut.xint4.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xdut.xint5.da)={0.078+0.104*tm} v(xdut.xint5.db)={0.083+0.104*tm} v(xdut.xint5.xad)={0.053+0.030*tm} v(xdut.xint5.xbd)={0.057+0.030*tm}
-.nodeset v(xdut.xint5.xao)={0.070+0.017*tm} v(xdut.xint5.xbo)={0.081+0.017*tm} v(xdut.xint5.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xdut.xint6.da)={0.078+0.104*tm} v(xdut.xint6.db)={0.083+0.104*tm} v(xdut.xint6.xad)={0.053+0.030*tm} v(xdut.xint6.xbd)={0.057+0.030*tm}
-.nodeset v(xdut.xint6.xao)={0.070+0.017*tm} v(xdut.xint6.xbo)={0.081+0.017*tm} v(xdut.xint6.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xdut.xint7.da)={0.078+0.104*tm} v(xdut.xint7.db)={0.083+0.104*tm} v(xdut.xint7.xad)={0.053+0.030*tm} v(xdut.xint7.xbd)={0.057+0.030*tm}
-.nodeset v(xdut.xint7.xao)={0.070+0.017*tm} v(xdut.xint7.xbo)={0.081+0.017*tm} v(xdut.xint7.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xdut.xga.da)={0.053+0.090*tm} v(xdut.xga.db)={0.057+0.090*tm} v(xdut.xga.xad)={0.041+0.035*tm} v(xdut.xga.xbd)={0.045+0.035*tm}
-.nodeset v(xdut.xga.xao)={0.069+0.012*tm} v(xdut.xga.xbo)={0.081+0.012*tm} v(xdut.xga.dp)={vdd-0.213-0.090*tm}
-.nodeset v(xdut.xbuffer.xota.da)={0.124+0.110*tm} v(xdut.xbuffer.xota.db)={0.129+0.110*tm} v(xdut.xbuffer.xota.xad)={0.067+0.030*tm} v(xdut.xbuffer.xota.xbd)={0.071+0.030*tm}
-.nodeset v(xdut.xbuffer.xota.xao)={0.074+0.015*tm} v(xdut.xbuffer.xota.xbo)={0.085+0.015*tm} v(xdut.xbuffer.xota.dp)={vdd-0.280-0.110*tm}
+.nodeset v(xdut.xint1.da)={0.029+0.078*tm} v(xdut.xint1.db)={0.032+0.079*tm} v(xdut.xint1.xad)={0.025+0.042*tm} v(xdut.xint1.xbd)={0.028+0.043*tm}
+.nodeset v(xdut.xint1.xao)={0.074+0.004*tm} v(xdut.xint1.xbo)={0.085+0.004*tm} v(xdut.xint1.dp)={vdd-0.249-0.081*tm} v(xdut.xint1.xpd)={vdd-0.106-0.004*tm} v(xdut.xint1.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xdut.xint2.da)={0.029+0.078*tm} v(xdut.xint2.db)={0.032+0.079*tm} v(xdut.xint2.xad)={0.025+0.042*tm} v(xdut.xint2.xbd)={0.028+0.043*tm}
+.nodeset v(xdut.xint2.xao)={0.074+0.004*tm} v(xdut.xint2.xbo)={0.085+0.004*tm} v(xdut.xint2.dp)={vdd-0.249-0.081*tm} v(xdut.xint2.xpd)={vdd-0.106-0.004*tm} v(xdut.xint2.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xdut.xint3.da)={0.029+0.078*tm} v(xdut.xint3.db)={0.032+0.079*tm} v(xdut.xint3.xad)={0.025+0.042*tm} v(xdut.xint3.xbd)={0.028+0.043*tm}
+.nodeset v(xdut.xint3.xao)={0.074+0.004*tm} v(xdut.xint3.xbo)={0.085+0.004*tm} v(xdut.xint3.dp)={vdd-0.249-0.081*tm} v(xdut.xint3.xpd)={vdd-0.106-0.004*tm} v(xdut.xint3.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xdut.xint4.da)={0.029+0.078*tm} v(xdut.xint4.db)={0.032+0.079*tm} v(xdut.xint4.xad)={0.025+0.042*tm} v(xdut.xint4.xbd)={0.028+0.043*tm}
+.nodeset v(xdut.xint4.xao)={0.074+0.004*tm} v(xdut.xint4.xbo)={0.085+0.004*tm} v(xdut.xint4.dp)={vdd-0.249-0.081*tm} v(xdut.xint4.xpd)={vdd-0.106-0.004*tm} v(xdut.xint4.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xdut.xint5.da)={0.029+0.078*tm} v(xdut.xint5.db)={0.032+0.079*tm} v(xdut.xint5.xad)={0.025+0.042*tm} v(xdut.xint5.xbd)={0.028+0.043*tm}
+.nodeset v(xdut.xint5.xao)={0.074+0.004*tm} v(xdut.xint5.xbo)={0.085+0.004*tm} v(xdut.xint5.dp)={vdd-0.249-0.081*tm} v(xdut.xint5.xpd)={vdd-0.106-0.004*tm} v(xdut.xint5.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xdut.xint6.da)={0.029+0.078*tm} v(xdut.xint6.db)={0.032+0.079*tm} v(xdut.xint6.xad)={0.025+0.042*tm} v(xdut.xint6.xbd)={0.028+0.043*tm}
+.nodeset v(xdut.xint6.xao)={0.074+0.004*tm} v(xdut.xint6.xbo)={0.085+0.004*tm} v(xdut.xint6.dp)={vdd-0.249-0.081*tm} v(xdut.xint6.xpd)={vdd-0.106-0.004*tm} v(xdut.xint6.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xdut.xint7.da)={0.029+0.078*tm} v(xdut.xint7.db)={0.032+0.079*tm} v(xdut.xint7.xad)={0.025+0.042*tm} v(xdut.xint7.xbd)={0.028+0.043*tm}
+.nodeset v(xdut.xint7.xao)={0.074+0.004*tm} v(xdut.xint7.xbo)={0.085+0.004*tm} v(xdut.xint7.dp)={vdd-0.249-0.081*tm} v(xdut.xint7.xpd)={vdd-0.106-0.004*tm} v(xdut.xint7.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xdut.xga.da)={0.015+0.070*tm} v(xdut.xga.db)={0.017+0.070*tm} v(xdut.xga.xad)={0.013+0.040*tm} v(xdut.xga.xbd)={0.016+0.040*tm}
+.nodeset v(xdut.xga.xao)={0.074+0.004*tm} v(xdut.xga.xbo)={0.085+0.004*tm} v(xdut.xga.dp)={vdd-0.234-0.080*tm} v(xdut.xga.xpd)={vdd-0.106-0.004*tm} v(xdut.xga.xpo)={vdd-0.108-0.001*tm}
+.nodeset v(xdut.xbuffer.xota.da)={0.142+0.110*tm} v(xdut.xbuffer.xota.db)={0.142+0.110*tm} v(xdut.xbuffer.xota.xad)={0.082+0.030*tm} v(xdut.xbuffer.xota.xbd)={0.082+0.030*tm}
+.nodeset v(xdut.xbuffer.xota.xao)={0.089+0.015*tm} v(xdut.xbuffer.xota.xbo)={0.097+0.015*tm} v(xdut.xbuffer.xota.dp)={vdd-0.276-0.110*tm}

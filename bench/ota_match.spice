@@ -58,24 +58,24 @@ cw_t7 t7 0 10f
 .nodeset v(xbias.ref_switched)={0.6928+tm*(vdd-0.6928)}
 .nodeset v(t1)={0.551+0.088*tm} v(t2)={0.551+0.088*tm} v(t3)={0.551+0.088*tm} v(t4)={0.551+0.088*tm}
 .nodeset v(t5)={0.551+0.088*tm} v(t6)={0.551+0.088*tm} v(t7)={0.551+0.088*tm} v(ta)={0.522+0.088*tm} v(tb)={0.596+0.088*tm}
-.nodeset v(xint1.da)={0.078+0.104*tm} v(xint1.db)={0.083+0.104*tm} v(xint1.xad)={0.053+0.030*tm} v(xint1.xbd)={0.057+0.030*tm}
-.nodeset v(xint1.xao)={0.070+0.017*tm} v(xint1.xbo)={0.081+0.017*tm} v(xint1.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xint2.da)={0.078+0.104*tm} v(xint2.db)={0.083+0.104*tm} v(xint2.xad)={0.053+0.030*tm} v(xint2.xbd)={0.057+0.030*tm}
-.nodeset v(xint2.xao)={0.070+0.017*tm} v(xint2.xbo)={0.081+0.017*tm} v(xint2.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xint3.da)={0.078+0.104*tm} v(xint3.db)={0.083+0.104*tm} v(xint3.xad)={0.053+0.030*tm} v(xint3.xbd)={0.057+0.030*tm}
-.nodeset v(xint3.xao)={0.070+0.017*tm} v(xint3.xbo)={0.081+0.017*tm} v(xint3.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xint4.da)={0.078+0.104*tm} v(xint4.db)={0.083+0.104*tm} v(xint4.xad)={0.053+0.030*tm} v(xint4.xbd)={0.057+0.030*tm}
-.nodeset v(xint4.xao)={0.070+0.017*tm} v(xint4.xbo)={0.081+0.017*tm} v(xint4.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xint5.da)={0.078+0.104*tm} v(xint5.db)={0.083+0.104*tm} v(xint5.xad)={0.053+0.030*tm} v(xint5.xbd)={0.057+0.030*tm}
-.nodeset v(xint5.xao)={0.070+0.017*tm} v(xint5.xbo)={0.081+0.017*tm} v(xint5.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xint6.da)={0.078+0.104*tm} v(xint6.db)={0.083+0.104*tm} v(xint6.xad)={0.053+0.030*tm} v(xint6.xbd)={0.057+0.030*tm}
-.nodeset v(xint6.xao)={0.070+0.017*tm} v(xint6.xbo)={0.081+0.017*tm} v(xint6.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xint7.da)={0.078+0.104*tm} v(xint7.db)={0.083+0.104*tm} v(xint7.xad)={0.053+0.030*tm} v(xint7.xbd)={0.057+0.030*tm}
-.nodeset v(xint7.xao)={0.070+0.017*tm} v(xint7.xbo)={0.081+0.017*tm} v(xint7.dp)={vdd-0.237-0.091*tm}
-.nodeset v(xga.da)={0.053+0.090*tm} v(xga.db)={0.057+0.090*tm} v(xga.xad)={0.041+0.035*tm} v(xga.xbd)={0.045+0.035*tm}
-.nodeset v(xga.xao)={0.069+0.012*tm} v(xga.xbo)={0.081+0.012*tm} v(xga.dp)={vdd-0.213-0.090*tm}
-.nodeset v(xbuf.da)={0.124+0.110*tm} v(xbuf.db)={0.129+0.110*tm} v(xbuf.xad)={0.067+0.030*tm} v(xbuf.xbd)={0.071+0.030*tm}
-.nodeset v(xbuf.xao)={0.074+0.015*tm} v(xbuf.xbo)={0.085+0.015*tm} v(xbuf.dp)={vdd-0.280-0.110*tm}
+.nodeset v(xint1.da)={0.029+0.078*tm} v(xint1.db)={0.032+0.079*tm} v(xint1.xad)={0.025+0.042*tm} v(xint1.xbd)={0.028+0.043*tm}
+.nodeset v(xint1.xao)={0.074+0.004*tm} v(xint1.xbo)={0.085+0.004*tm} v(xint1.dp)={vdd-0.249-0.081*tm} v(xint1.xpd)={vdd-0.106-0.004*tm} v(xint1.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xint2.da)={0.029+0.078*tm} v(xint2.db)={0.032+0.079*tm} v(xint2.xad)={0.025+0.042*tm} v(xint2.xbd)={0.028+0.043*tm}
+.nodeset v(xint2.xao)={0.074+0.004*tm} v(xint2.xbo)={0.085+0.004*tm} v(xint2.dp)={vdd-0.249-0.081*tm} v(xint2.xpd)={vdd-0.106-0.004*tm} v(xint2.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xint3.da)={0.029+0.078*tm} v(xint3.db)={0.032+0.079*tm} v(xint3.xad)={0.025+0.042*tm} v(xint3.xbd)={0.028+0.043*tm}
+.nodeset v(xint3.xao)={0.074+0.004*tm} v(xint3.xbo)={0.085+0.004*tm} v(xint3.dp)={vdd-0.249-0.081*tm} v(xint3.xpd)={vdd-0.106-0.004*tm} v(xint3.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xint4.da)={0.029+0.078*tm} v(xint4.db)={0.032+0.079*tm} v(xint4.xad)={0.025+0.042*tm} v(xint4.xbd)={0.028+0.043*tm}
+.nodeset v(xint4.xao)={0.074+0.004*tm} v(xint4.xbo)={0.085+0.004*tm} v(xint4.dp)={vdd-0.249-0.081*tm} v(xint4.xpd)={vdd-0.106-0.004*tm} v(xint4.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xint5.da)={0.029+0.078*tm} v(xint5.db)={0.032+0.079*tm} v(xint5.xad)={0.025+0.042*tm} v(xint5.xbd)={0.028+0.043*tm}
+.nodeset v(xint5.xao)={0.074+0.004*tm} v(xint5.xbo)={0.085+0.004*tm} v(xint5.dp)={vdd-0.249-0.081*tm} v(xint5.xpd)={vdd-0.106-0.004*tm} v(xint5.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xint6.da)={0.029+0.078*tm} v(xint6.db)={0.032+0.079*tm} v(xint6.xad)={0.025+0.042*tm} v(xint6.xbd)={0.028+0.043*tm}
+.nodeset v(xint6.xao)={0.074+0.004*tm} v(xint6.xbo)={0.085+0.004*tm} v(xint6.dp)={vdd-0.249-0.081*tm} v(xint6.xpd)={vdd-0.106-0.004*tm} v(xint6.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xint7.da)={0.029+0.078*tm} v(xint7.db)={0.032+0.079*tm} v(xint7.xad)={0.025+0.042*tm} v(xint7.xbd)={0.028+0.043*tm}
+.nodeset v(xint7.xao)={0.074+0.004*tm} v(xint7.xbo)={0.085+0.004*tm} v(xint7.dp)={vdd-0.249-0.081*tm} v(xint7.xpd)={vdd-0.106-0.004*tm} v(xint7.xpo)={vdd-0.107-0.001*tm}
+.nodeset v(xga.da)={0.015+0.070*tm} v(xga.db)={0.017+0.070*tm} v(xga.xad)={0.013+0.040*tm} v(xga.xbd)={0.016+0.040*tm}
+.nodeset v(xga.xao)={0.074+0.004*tm} v(xga.xbo)={0.085+0.004*tm} v(xga.dp)={vdd-0.234-0.080*tm} v(xga.xpd)={vdd-0.106-0.004*tm} v(xga.xpo)={vdd-0.108-0.001*tm}
+.nodeset v(xbuf.da)={0.142+0.110*tm} v(xbuf.db)={0.142+0.110*tm} v(xbuf.xad)={0.082+0.030*tm} v(xbuf.xbd)={0.082+0.030*tm}
+.nodeset v(xbuf.xao)={0.089+0.015*tm} v(xbuf.xbo)={0.097+0.015*tm} v(xbuf.dp)={vdd-0.276-0.110*tm}
 
 .control
 set num_threads=1

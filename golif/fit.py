@@ -4,6 +4,7 @@
 import argparse
 import json
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,48 +16,74 @@ ORDER = 7
 WINDOW = 40.0
 POINTS = 2000
 SEED = 20
-GENERATIONS = 200
-POPULATION = 15
+GENERATIONS = 180
+POPULATION = 12
+
+
+@dataclass(frozen=True)
+class Corner:
+    """One corner's integrator OTA as the ota bench measures it."""
+    excess_phase_deg: float
+    ga_excess_phase_deg: float
+    gain_db: float
+    ga_gain_db: float
+    link_ps: float
+    gm_ns: float
+    test_phase_deg: float
+
+    def pole_ratio(self, test=False):
+        """f_p / f_c of the single pole that gives the measured excess phase at f_c (16 f_c in test mode)."""
+        return 1.0 / math.tan(math.radians(self.test_phase_deg if test else self.excess_phase_deg))
+
+    def ga_pole_scale(self):
+        """g_a's pole over the integrators' pole."""
+        return math.tan(math.radians(self.excess_phase_deg)) / math.tan(math.radians(self.ga_excess_phase_deg))
+
+    def link(self):
+        return self.link_ps * 1e-12 / (self.gm_ns * 1e-9)
+
 
 # ------------------------------------------------------------------------------
 # integrators as measured
 # ------------------------------------------------------------------------------
-# From the ota bench at typ (signoff sim signoff/golif.toml ota --corner typ,
-# schematic): phase_inp_deg_normal = -2.80 at 20 Hz, taken as one pole at
-# f_c / tan(2.80 deg); phase_inp_deg_2 = -5.24 for g_a on two units;
-# gain_db_normal = 51.9 and gain_db_2 = 48.0; gin_ps = 2.28 of gate tunnelling
-# between the inputs against gm_ns_normal = 6.74.
-EXCESS_PHASE_DEG = 2.80
-GA_EXCESS_PHASE_DEG = 5.24
-DC_GAIN_DB = 51.9
-GA_GAIN_DB = 48.0
-INPUT_CONDUCTANCE = 2.28e-12 / 6.74e-9
+# signoff sim signoff/golif.toml ota --corner CORNER, schematic netlists:
+# phase_inp_deg_normal at 20 Hz, phase_inp_deg_2 (g_a on two units),
+# gain_db_normal, gain_db_2, gin_ps, gm_ns_normal and phase_inp_deg_test at
+# 320 Hz. gin_ps is gate tunnelling through the input pair's gate-source
+# overlap, which joins each integrator's inputs X_(j-1) and X7.
+CORNERS = {
+    #                      phase  phase_ga  gain   gain_ga  gin_ps  gm_ns  phase_test
+    "typ":       Corner(2.32,  3.41,     50.5,  46.6,    2.75,   6.47,  7.26),
+    "slow_cold": Corner(3.16,  6.34,     49.6,  48.6,    0.67,   6.91,  7.49),
+    "fast_hot":  Corner(0.96,  1.04,     41.6,  34.4,    13.29,  5.86,  6.87),
+}
+NOMINAL = "typ"
 GA_RATIO = 0.4
 
 # ------------------------------------------------------------------------------
 # search targets
 # ------------------------------------------------------------------------------
-# The circuit keeps about 3 points of the 15% Marr row, so the base stays under
-# 12% and trades the rest for a low RSS of the sensitivities.
+# The base is held at 12% Marr at typ, near what the circuit can reach, and
+# trades the rest for a low RSS of the sensitivities. The other corners get one
+# point more, because their poles and losses move away from the typical ones
+# that the base is fitted to.
 MARR_CAP_PCT = 12.0
 GAUSS_CAP_PCT = 9.5
+CORNER_MARGIN_PCT = 1.0
 CAP_WEIGHT = 4.0
 PEAK_MARGIN_DB = 1.5
 MARGIN_WEIGHT = 2.0
 ROBUST_STEP = 0.01
 
+# The test-mode filter must settle within the tester's 20 ms capture (6.2
+# periods of its f_c) and keep the Marr shape that the tester checks.
+TEST_PERIODS = 0.020 * 15.66 * 19.8
+TEST_TAIL_SHARE = 0.003
+TEST_SHAPE_PCT = 35.0
+TEST_WEIGHT = 2.0
+
 # pole bounds in the unit of time where a = 1 (three pairs and one real pole)
 BOUNDS = [(-1.5, -0.05), (0.05, 4.0)] * 3 + [(-2.0, -0.05)]
-
-
-def pole_ratio():
-    """f_p / f_c of the single pole that gives the measured excess phase at f_c."""
-    return 1.0 / math.tan(math.radians(EXCESS_PHASE_DEG))
-
-
-def ga_pole_scale():
-    """g_a's pole over the integrators' pole."""
-    return math.tan(math.radians(EXCESS_PHASE_DEG)) / math.tan(math.radians(GA_EXCESS_PHASE_DEG))
 
 
 # ------------------------------------------------------------------------------
@@ -115,31 +142,43 @@ def sensitivities(coefficients, step=1e-4):
     return np.array(result)
 
 
+def errors_ideal(coefficients):
+    """Both modes' L2 errors (percent) of the ideal base, with the wavelet scaled to its own f_c."""
+    fc = centre_frequency(coefficients)
+    time = np.linspace(0.0, WINDOW, POINTS)
+    den = wavelet.denominator(coefficients)
+    found = {}
+    for mode in wavelet.MODES:
+        response = wavelet.impulse(wavelet.numerator(mode, coefficients), den, time)
+        found[mode] = wavelet.l2_error(time, response, mode, fc)
+    return fc, found
+
+
 # ------------------------------------------------------------------------------
 # filter with measured integrators
 # ------------------------------------------------------------------------------
 class Filter:
-    """State-space IFLF whose OTAs carry one excess pole and a finite DC gain.
+    """State-space IFLF whose OTAs carry one excess pole, a finite DC gain and an input link.
 
     The states are the seven nodes and each OTA's filtered input; g_a's own pole
     is applied to the input. gains scales each integrator's gm, as mismatch
-    would, and leaves the poles, which the OTA's internal nodes set, alone."""
+    would, and leaves the poles and losses alone."""
 
-    def __init__(self, taus, pole, gains=None):
+    def __init__(self, taus, pole, corner, gains=None):
         self.taus = np.asarray(taus, dtype=float)
         self.pole = float(pole)
-        gains = np.ones(ORDER) if gains is None else np.asarray(gains, dtype=float)
-        self.gains = gains
+        self.corner = corner
+        self.gains = np.ones(ORDER) if gains is None else np.asarray(gains, dtype=float)
         self.cache = {}
 
-    def matrix(self, gains):
-        loss = 10.0 ** (-DC_GAIN_DB / 20.0)
-        link = INPUT_CONDUCTANCE
+    def matrix(self):
+        loss = 10.0 ** (-self.corner.gain_db / 20.0)
+        link = self.corner.link()
         last = ORDER - 1
         matrix = np.zeros((2 * ORDER, 2 * ORDER))
         for index in range(ORDER):
             rate = 1.0 / self.taus[index]
-            matrix[index, ORDER + index] = gains[index] * rate
+            matrix[index, ORDER + index] = self.gains[index] * rate
             matrix[index, index] -= rate * loss
 
             # integrator j's input link joins X_(j-1) (VCM for j = 1) to X7
@@ -166,15 +205,15 @@ class Filter:
         drive[tap] = (-1.0 if mode == "marr" else 1.0) / self.taus[tap]
 
         # g_a's output conductance loads the tap node
-        matrix = self.matrix(self.gains)
-        matrix[tap, tap] -= GA_RATIO * 10.0 ** (-GA_GAIN_DB / 20.0) / self.taus[tap]
+        matrix = self.matrix()
+        matrix[tap, tap] -= GA_RATIO * 10.0 ** (-self.corner.ga_gain_db / 20.0) / self.taus[tap]
         eigenvalues, vectors = np.linalg.eig(matrix)
         if np.any(eigenvalues.real >= 0):
             raise ValueError("the filter with its excess poles is unstable")
-        core = vectors[ORDER - 1, :] * (np.linalg.solve(vectors, drive))
+        core = vectors[ORDER - 1, :] * np.linalg.solve(vectors, drive)
 
         # g_a's pole in series: r w / ((s + w)(s - p)) in partial fractions
-        input_pole = self.pole * ga_pole_scale()
+        input_pole = self.pole * self.corner.ga_pole_scale()
         scaled = core * input_pole / (eigenvalues + input_pole)
         result = (np.append(eigenvalues, -input_pole), np.append(scaled, -np.sum(scaled)))
         self.cache[mode] = result
@@ -211,12 +250,12 @@ class Filter:
         return (self.log_magnitude(log_omega + step) - self.log_magnitude(log_omega - step)) / (2.0 * step)
 
 
-def circuit(taus, gains=None, ratio=None):
-    """The filter with its excess pole at ratio x f_c of that same filter, and its f_c (Hz) and margin."""
-    ratio = pole_ratio() if ratio is None else ratio
+def circuit(taus, corner, test=False, gains=None):
+    """The filter with its excess pole at the measured ratio to its own f_c; returns it, f_c and the peak margin."""
+    ratio = corner.pole_ratio(test)
     fc = centre_frequency(coefficients_from_taus(taus))
     for _ in range(4):
-        model = Filter(taus, 2.0 * math.pi * ratio * fc, gains=gains)
+        model = Filter(taus, 2.0 * math.pi * ratio * fc, corner, gains=gains)
         fc, margin = model.peaks()
     return model, fc, margin
 
@@ -231,7 +270,7 @@ def circuit_sensitivities(model, fc, step=1e-4):
         for sign in (1.0, -1.0):
             gains = np.ones(ORDER)
             gains[index] = 1.0 + sign * step
-            moved = Filter(model.taus, model.pole, gains=gains)
+            moved = Filter(model.taus, model.pole, model.corner, gains=gains)
             shifts.append(-moved.slope(centre) / curvature)
         result.append((shifts[0] - shifts[1]) / (2.0 * step))
     return np.array(result)
@@ -244,14 +283,14 @@ def jumps(model, fc, step=ROBUST_STEP):
         for sign in (1.0, -1.0):
             gains = np.ones(ORDER)
             gains[index] = 1.0 + sign * step
-            moved, _ = Filter(model.taus, model.pole, gains=gains).peaks()
+            moved, _ = Filter(model.taus, model.pole, model.corner, gains=gains).peaks()
             largest = max(largest, abs(moved / fc - 1.0))
     return largest
 
 
-def errors(coefficients, ratio=None):
+def errors(coefficients, corner):
     """Both modes' L2 errors (percent) of the modelled filter, its Marr f_c and peak margin."""
-    model, fc, margin = circuit(time_constants(coefficients), ratio=ratio)
+    model, fc, margin = circuit(time_constants(coefficients), corner)
     if 12.0 * wavelet.F_PSI_MARR / fc > WINDOW:
         raise ValueError("the wavelet at this centre frequency is longer than the window")
     time = np.linspace(0.0, WINDOW, POINTS)
@@ -259,20 +298,69 @@ def errors(coefficients, ratio=None):
     return model, fc, margin, found
 
 
-def cost(marr, gauss, spread, margin):
-    return (spread
-            + CAP_WEIGHT * (max(0.0, marr - MARR_CAP_PCT) + max(0.0, gauss - GAUSS_CAP_PCT))
-            + MARGIN_WEIGHT * max(0.0, PEAK_MARGIN_DB - margin))
+def shape_distance(first, second):
+    """Normalised L2 distance between two responses, the second shifted to the best whole-sample delay."""
+    correlation = np.correlate(first, second, mode="full")
+    shift = int(np.argmax(correlation)) - (len(second) - 1)
+    if shift >= 0:
+        moved = np.concatenate([np.zeros(shift), second])[:len(first)]
+    else:
+        moved = np.concatenate([second[-shift:], np.zeros(-shift)])[:len(first)]
+    return 100.0 * float(np.linalg.norm(first / np.linalg.norm(first) - moved / np.linalg.norm(moved)))
+
+
+def test_mode(coefficients, corner):
+    """The test-mode filter's energy share in the last tenth of the capture, its shape error and peak margin."""
+    model, fc, margin = circuit(time_constants(coefficients), corner, test=True)
+    time = np.linspace(0.0, TEST_PERIODS / fc, POINTS)
+    response = model.impulse("marr", time)
+    energy = np.cumsum(response ** 2)
+    tail = 1.0 - energy[int(0.9 * (POINTS - 1))] / energy[-1]
+    ideal_time = time * fc / centre_frequency(coefficients)
+    ideal = wavelet.impulse(wavelet.numerator("marr", coefficients), wavelet.denominator(coefficients), ideal_time)
+    return float(tail), shape_distance(response, ideal), margin
+
+
+def slowest_test_corner():
+    return max(CORNERS, key=lambda name: CORNERS[name].test_phase_deg)
+
+
+# ------------------------------------------------------------------------------
+# search
+# ------------------------------------------------------------------------------
+def evaluate(coefficients):
+    """Every figure that the search weighs, by corner."""
+    nominal = CORNERS[NOMINAL]
+    model, fc, margin, found = errors(coefficients, nominal)
+    figures = {"model": model, "fc": fc, "margin": margin,
+               "l2": {NOMINAL: {mode: value[0] for mode, value in found.items()}},
+               "delays": {mode: value[1] for mode, value in found.items()},
+               "sensitivities": circuit_sensitivities(model, fc)}
+    for name, corner in CORNERS.items():
+        if name != NOMINAL:
+            figures["l2"][name] = {mode: value[0] for mode, value in errors(coefficients, corner)[3].items()}
+    figures["test"] = test_mode(coefficients, CORNERS[slowest_test_corner()])
+    return figures
+
+
+def cost(figures):
+    spread = float(np.sqrt(np.sum(figures["sensitivities"] ** 2)))
+    total = spread + MARGIN_WEIGHT * max(0.0, PEAK_MARGIN_DB - figures["margin"])
+    for name, found in figures["l2"].items():
+        extra = 0.0 if name == NOMINAL else CORNER_MARGIN_PCT
+        total += CAP_WEIGHT * (max(0.0, found["marr"] - MARR_CAP_PCT - extra)
+                               + max(0.0, found["gauss"] - GAUSS_CAP_PCT - extra))
+    tail, shape, test_margin = figures["test"]
+    total += MARGIN_WEIGHT * max(0.0, PEAK_MARGIN_DB - test_margin)
+    total += TEST_WEIGHT * (100.0 * max(0.0, tail - TEST_TAIL_SHARE) + max(0.0, shape - TEST_SHAPE_PCT) / 5.0)
+    return total
 
 
 def objective(parameters):
-    coefficients = coefficients_from_poles(parameters)
     try:
-        model, fc, margin, found = errors(coefficients)
-        spread = float(np.sqrt(np.sum(circuit_sensitivities(model, fc) ** 2)))
+        return cost(evaluate(coefficients_from_poles(parameters)))
     except ValueError:
         return 400.0
-    return cost(found["marr"][0], found["gauss"][0], spread, margin)
 
 
 def search(generations=GENERATIONS, seed=SEED, polish=3000):
@@ -284,61 +372,61 @@ def search(generations=GENERATIONS, seed=SEED, polish=3000):
     return polished.x if polished.fun <= result.fun else result.x
 
 
+# ------------------------------------------------------------------------------
+# report
+# ------------------------------------------------------------------------------
 def report(parameters):
     coefficients = coefficients_from_poles(parameters)
-    model, fc, margin, found = errors(coefficients)
-    spread = circuit_sensitivities(model, fc)
-    rss = float(np.sqrt(np.sum(spread ** 2)))
+    figures = evaluate(coefficients)
+    spread = figures["sensitivities"]
     _, ideal = errors_ideal(coefficients)
+    tail, shape, test_margin = figures["test"]
+    nominal = figures["l2"][NOMINAL]
     return {
         "generated": "written by make fit (python3 -m golif.fit); do not edit by hand",
         "seed": SEED,
         "generations": GENERATIONS,
-        "excess_phase_deg": EXCESS_PHASE_DEG,
-        "pole_ratio": pole_ratio(),
-        "dc_gain_db": DC_GAIN_DB,
+        "corners": {name: vars(corner) for name, corner in CORNERS.items()},
+        "pole_ratio": CORNERS[NOMINAL].pole_ratio(),
         "poles": [[float(parameters[2 * index]), float(parameters[2 * index + 1])] for index in range(3)]
                  + [[float(parameters[6]), 0.0]],
         "coefficients": [float(value) for value in coefficients],
         "taus": [float(value) for value in time_constants(coefficients)],
-        "fc_normalised": fc,
+        "fc_normalised": figures["fc"],
         "fc_ideal_normalised": centre_frequency(coefficients),
-        "delay_marr": found["marr"][1],
-        "delay_gauss": found["gauss"][1],
-        "l2_marr_pct": found["marr"][0],
-        "l2_gauss_pct": found["gauss"][0],
+        "delay_marr": figures["delays"]["marr"],
+        "delay_gauss": figures["delays"]["gauss"],
+        "l2_marr_pct": nominal["marr"],
+        "l2_gauss_pct": nominal["gauss"],
+        "l2_by_corner_pct": figures["l2"],
         "l2_marr_ideal_pct": ideal["marr"][0],
         "l2_gauss_ideal_pct": ideal["gauss"][0],
-        "peak_margin_db": margin,
-        "jump_at_step": jumps(model, fc),
+        "peak_margin_db": figures["margin"],
+        "jump_at_step": jumps(figures["model"], figures["fc"]),
         "sensitivities": [float(value) for value in spread],
-        "sensitivity_rss": rss,
-        "cost": cost(found["marr"][0], found["gauss"][0], rss, margin),
+        "sensitivity_rss": float(np.sqrt(np.sum(spread ** 2))),
+        "test_corner": slowest_test_corner(),
+        "test_pole_ratio": CORNERS[slowest_test_corner()].pole_ratio(test=True),
+        "test_tail_share": tail,
+        "test_shape_pct": shape,
+        "test_peak_margin_db": test_margin,
+        "cost": cost(figures),
     }
 
 
-def errors_ideal(coefficients):
-    """Both modes' L2 errors (percent) of the ideal base, with the wavelet scaled to its own f_c."""
-    fc = centre_frequency(coefficients)
-    time = np.linspace(0.0, WINDOW, POINTS)
-    den = wavelet.denominator(coefficients)
-    found = {}
-    for mode in wavelet.MODES:
-        response = wavelet.impulse(wavelet.numerator(mode, coefficients), den, time)
-        found[mode] = wavelet.l2_error(time, response, mode, fc)
-    return fc, found
-
-
 def show(result):
-    print(f"excess pole        f_p/f_c {result['pole_ratio']:.1f} ({result['excess_phase_deg']:.2f} deg at f_c), "
-          f"DC gain {result['dc_gain_db']:.1f} dB")
-    print(f"Marr L2 error      {result['l2_marr_pct']:6.2f} %   (ideal integrators {result['l2_marr_ideal_pct']:.2f} %)")
-    print(f"Gaussian L2 error  {result['l2_gauss_pct']:6.2f} %   (ideal integrators {result['l2_gauss_ideal_pct']:.2f} %)")
+    print(f"excess pole        f_p/f_c {result['pole_ratio']:.1f} at {NOMINAL}")
+    for name, found in result["l2_by_corner_pct"].items():
+        print(f"L2 error {name:<9} Marr {found['marr']:6.2f} %, Gaussian {found['gauss']:6.2f} %")
+    print(f"ideal integrators  Marr {result['l2_marr_ideal_pct']:6.2f} %, Gaussian {result['l2_gauss_ideal_pct']:6.2f} %")
     print(f"Marr f_c at a = 1  {result['fc_normalised']:.5f}   delay {result['delay_marr']:.3f}")
     print(f"peak margin        {result['peak_margin_db']:.2f} dB, largest move for one cell at "
           f"+-{100 * ROBUST_STEP:.0f}%: {100 * result['jump_at_step']:.2f} %")
     print("S_j                " + " ".join(f"{value:+.2f}" for value in result["sensitivities"]))
     print(f"RSS of S_j         {result['sensitivity_rss']:.2f}")
+    print(f"test mode          {result['test_corner']}, f_p/f_c {result['test_pole_ratio']:.1f}, energy in the "
+          f"last tenth {100 * result['test_tail_share']:.2f} %, shape error {result['test_shape_pct']:.1f} %, "
+          f"peak margin {result['test_peak_margin_db']:.2f} dB")
     print("tau_j              " + " ".join(f"{value:.5g}" for value in result["taus"]))
 
 

@@ -25,15 +25,15 @@ xint5 VDD VSS X4  X7 X5 T5 golif_ota
 xint6 VDD VSS X5  X7 X6 T6 golif_ota
 xint7 VDD VSS X6  X7 X7 T7 golif_ota
 
-* Square cap_cmim sides from tau_j of make fit, g = 6.61 nS (ota_match bench, typ)
+* Square cap_cmim sides from tau_j of make fit, g = 6.40 nS (ota_match bench, typ)
 * and f_c = 19.8 Hz (python3 -m golif.caps). Bottom plates on VSS.
-xc1 X1 VSS cap_cmim w=383.65u l=383.65u   $ 220.8 pF, tau 33.41 ms
-xc2 X2 VSS cap_cmim w=306.31u l=306.31u   $ 140.8 pF, tau 21.30 ms
-xc3 X3 VSS cap_cmim w=218.82u l=218.82u   $ 71.9 pF, tau 10.87 ms
-xc4 X4 VSS cap_cmim w=190.18u l=190.18u   $ 54.3 pF, tau 8.21 ms
-xc5 X5 VSS cap_cmim w=152.32u l=152.32u   $ 34.8 pF, tau 5.27 ms
-xc6 X6 VSS cap_cmim w=122.63u l=122.63u   $ 22.6 pF, tau 3.42 ms
-xc7 X7 VSS cap_cmim w=106.19u l=106.19u   $ 16.9 pF, tau 2.56 ms
+xc1 X1 VSS cap_cmim w=408.45u l=408.45u   $ 250.3 pF, tau 39.14 ms
+xc2 X2 VSS cap_cmim w=282.29u l=282.29u   $ 119.6 pF, tau 18.70 ms
+xc3 X3 VSS cap_cmim w=221.94u l=221.94u   $ 73.9 pF, tau 11.56 ms
+xc4 X4 VSS cap_cmim w=178.84u l=178.84u   $ 48.0 pF, tau 7.50 ms
+xc5 X5 VSS cap_cmim w=152.69u l=152.69u   $ 35.0 pF, tau 5.47 ms
+xc6 X6 VSS cap_cmim w=116.00u l=116.00u   $ 20.2 pF, tau 3.16 ms
+xc7 X7 VSS cap_cmim w=106.94u l=106.94u   $ 17.2 pF, tau 2.69 ms
 
 * ------------------------------------------------------------------------------
 * numerator

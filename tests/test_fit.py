@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_fit.py: the wavelet base and its committed coefficients
+# test_fit.py: the wavelet base, the integrator model and the committed fit
 # ------------------------------------------------------------------------------
 import json
 import math
@@ -7,29 +7,49 @@ import math
 import numpy as np
 import pytest
 
-from golif import fit, wavelet
+from golif import fit, fit_check, wavelet
 
-COMMITTED = json.loads(open(fit.__file__.replace("fit.py", "coefficients.json")).read())
+COMMITTED_PATH = fit.__file__.replace("fit.py", "coefficients.json")
+COMMITTED = json.loads(open(COMMITTED_PATH).read())
 PUBLISHED = np.array([1, 4.4833, 6.1443, 7.6027, 4.1921, 2.6708, 0.5942, 0.226])
+PUBLISHED_RSS = 4.92
+IDEAL = fit.Corner(excess_phase_deg=1e-4, ga_excess_phase_deg=1e-4, gain_db=300.0, ga_gain_db=300.0,
+                   link_ps=0.0, gm_ns=6.5, test_phase_deg=1e-4)
 
 
 def committed_parameters():
     return np.array([value for pole in COMMITTED["poles"][:3] for value in pole] + [COMMITTED["poles"][3][0]])
 
 
+# ------------------------------------------------------------------------------
+# committed fit
+# ------------------------------------------------------------------------------
 def test_committed_file_is_what_its_poles_give():
     again = fit.report(committed_parameters())
-    for key in ("l2_marr_pct", "l2_gauss_pct", "sensitivity_rss", "fc_normalised"):
+    for key in ("l2_marr_pct", "l2_gauss_pct", "sensitivity_rss", "fc_normalised", "cost"):
         assert again[key] == pytest.approx(COMMITTED[key], rel=1e-9)
     assert again["coefficients"] == pytest.approx(COMMITTED["coefficients"], rel=1e-12)
 
 
-def test_committed_fit_beats_the_published_base():
-    _, published = fit.errors(PUBLISHED)
-    assert max(COMMITTED["l2_marr_pct"], COMMITTED["l2_gauss_pct"]) < published["marr"][0]
-    assert COMMITTED["l2_marr_pct"] < 15.0
+def test_committed_fit_meets_its_targets():
+    assert COMMITTED["l2_marr_pct"] <= fit.MARR_CAP_PCT + 0.05
+    assert COMMITTED["l2_gauss_pct"] < 10.0
+    assert COMMITTED["sensitivity_rss"] < PUBLISHED_RSS
+    assert COMMITTED["jump_at_step"] < 0.1
+    _, published = fit.errors_ideal(PUBLISHED)
+    assert COMMITTED["l2_marr_pct"] < published["marr"][0]
 
 
+def test_committed_base_is_stable_with_its_test_mode_poles():
+    coefficients = np.array(COMMITTED["coefficients"])
+    for corner in fit.CORNERS.values():
+        model, fc, _ = fit.circuit(fit.time_constants(coefficients), corner, test=True)
+        assert np.all(model.expansion("marr")[0].real < 0)
+
+
+# ------------------------------------------------------------------------------
+# ideal base
+# ------------------------------------------------------------------------------
 def test_time_constants_round_trip():
     taus = fit.time_constants(PUBLISHED)
     assert taus[0] == pytest.approx(4.4833)
@@ -63,7 +83,81 @@ def test_poles_give_a_stable_normalised_denominator():
     assert np.all(np.roots(wavelet.denominator(coefficients)).real < 0)
 
 
+# ------------------------------------------------------------------------------
+# integrator model
+# ------------------------------------------------------------------------------
+def test_model_with_ideal_integrators_is_the_base():
+    model, fc, _ = fit.circuit(fit.time_constants(PUBLISHED), IDEAL)
+    assert fc == pytest.approx(fit.centre_frequency(PUBLISHED), rel=1e-5)
+    time = np.linspace(0.0, fit.WINDOW, fit.POINTS)
+    for mode in wavelet.MODES:
+        ideal = wavelet.impulse(wavelet.numerator(mode, PUBLISHED), wavelet.denominator(PUBLISHED), time)
+        assert model.impulse(mode, time) == pytest.approx(ideal, abs=1e-5 * np.abs(ideal).max())
+
+
+def test_model_sensitivities_match_the_ideal_ones():
+    model, fc, _ = fit.circuit(fit.time_constants(PUBLISHED), IDEAL)
+    assert fit.circuit_sensitivities(model, fc) == pytest.approx(fit.sensitivities(PUBLISHED), abs=2e-3)
+
+
+def test_pole_ratio_from_phase():
+    assert fit.Corner(45.0, 45.0, 60.0, 60.0, 0.0, 6.5, 45.0).pole_ratio() == pytest.approx(1.0)
+    corner = fit.Corner(2.0, 4.0, 60.0, 60.0, 0.0, 6.5, 8.0)
+    assert corner.pole_ratio() == pytest.approx(1.0 / math.tan(math.radians(2.0)))
+    assert corner.pole_ratio(test=True) == pytest.approx(1.0 / math.tan(math.radians(8.0)))
+    assert corner.ga_pole_scale() == pytest.approx(math.tan(math.radians(2.0)) / math.tan(math.radians(4.0)))
+
+
+def test_excess_phase_raises_the_centre_frequency():
+    # the lag steepens the loop, which lifts the peak; a sign slip in the pole would lower it
+    corner = fit.Corner(2.0, 4.0, 300.0, 300.0, 0.0, 6.5, 6.0)
+    _, fc, _ = fit.circuit(fit.time_constants(PUBLISHED), corner)
+    assert fc > 1.005 * fit.centre_frequency(PUBLISHED)
+
+
+def test_loss_and_input_links_on_the_matrix():
+    taus = fit.time_constants(PUBLISHED)
+    corner = fit.Corner(2.0, 4.0, 40.0, 40.0, 6.5, 6.5, 6.0)
+    matrix = fit.Filter(taus, 10.0, corner).matrix()
+    loss, link = 0.01, 1e-3
+    assert corner.link() == pytest.approx(link)
+    # X7 holds its own loss and the seven links of the INN gates
+    assert matrix[6, 6] == pytest.approx(-(loss + 7 * link) / taus[6])
+    # X3 holds its loss and one link to X7 through integrator 4's INP
+    assert matrix[2, 2] == pytest.approx(-(loss + link) / taus[2])
+    assert matrix[2, 6] == pytest.approx(link / taus[2])
+    assert matrix[6, 2] == pytest.approx(link / taus[6])
+
+
+def test_shape_distance_finds_the_delay():
+    time = np.linspace(0.0, 20.0, 2000)
+    response = wavelet.psi("marr", time - 8.0)
+    assert fit.shape_distance(response, np.roll(response, 50)) < 1.0
+    assert fit.shape_distance(response, -response) > 150.0
+
+
 def test_search_is_repeatable():
-    first = fit.search(generations=2, polish=40)
-    second = fit.search(generations=2, polish=40)
+    first = fit.search(generations=1, polish=10)
+    second = fit.search(generations=1, polish=10)
     assert np.array_equal(first, second)
+
+
+# ------------------------------------------------------------------------------
+# fit check
+# ------------------------------------------------------------------------------
+def test_fit_check_accepts_the_committed_file_against_itself():
+    assert fit_check.main(COMMITTED_PATH, COMMITTED_PATH) == 0
+
+
+def test_fit_check_refuses_a_garbled_or_missing_file(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"poles": [[1, 2]], "cost": ')
+    assert fit_check.main(COMMITTED_PATH, str(garbled)) == 1
+    assert fit_check.main(str(tmp_path / "missing.json"), COMMITTED_PATH) == 1
+
+
+def test_fit_check_refuses_a_better_fresh_fit(tmp_path):
+    better = dict(COMMITTED, cost=COMMITTED["cost"] - 1.0)
+    path = tmp_path / "better.json"
+    path.write_text(json.dumps(better))
+    assert fit_check.main(COMMITTED_PATH, str(path)) == 1
