@@ -17,11 +17,12 @@ rptat  iptat   0       10G
 cptat  iptat   0       1p
 
 * mode select from logic, through its output resistance
-vselg  sel_g_drive 0   {sel_g*vdd}
+* The logic shares the filter's supply, so its outputs follow VDD at power-up.
+bselg  sel_g_drive 0   v = {sel_g}*v(vdd)
 rselg  sel_g_drive sel_g 1k
-vselm  sel_m_drive 0   {sel_m*vdd}
+bselm  sel_m_drive 0   v = {sel_m}*v(vdd)
 rselm  sel_m_drive sel_m 1k
-vtm    tm_drive    0   {tm*vdd}
+btm    tm_drive    0   v = {tm}*v(vdd)
 rtm    tm_drive    tm  1k
 
 * input through the electrode front end's source resistance
