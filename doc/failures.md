@@ -59,3 +59,7 @@ To cut simulation time the repeated OTA and mirror units were merged into one de
 ## 14 GA_OUT left floating
 
 With both selects low, and while the supply ramped, nothing held GA_OUT, so g_a drove it toward a rail and the operating point of some mismatch samples failed with GA_OUT at NaN. The same state would dump g_a's output charge onto X2 or X3 at the next tap change. Two series switches (S7), on only while both selects are low, now park GA_OUT on VCM, and the samples that failed converge.
+
+## 15 Logic drives ahead of the supply
+
+The first operating-point check ran each state's power-up transient from 0 V. In test mode at slow_cold it stopped at 0.28 ms with a time step too small on VCM, because the bench's select and TM sources stood at full VDD from the first time point while the filter's supply was still near 0 V, which drives the inverters' inputs above their own supply. The control logic shares the filter's supply, so the fixture's select and TM drives now follow VDD, and the same power-up settles (op_check bench, schematic, 0.026 mV from the operating point at slow_cold).
