@@ -8,7 +8,7 @@ TRACE  ?= tests/cases/tester_step_typ.csv
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS      := 1
 
-.PHONY: setup build gmid cases fit typ tester test signoff layout model sweeps clean
+.PHONY: setup build gmid cases fit typ tester test signoff layout layout-figure model sweeps clean
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -39,7 +39,13 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-layout model sweeps:
+layout:
+	$(PYTHON) layout/golif_bias.py --out build/layout/golif_bias.gds
+
+layout-figure:
+	$(PYTHON) layout/golif_bias.py --out build/layout/golif_bias.gds --png doc/figures/golif_bias.png
+
+model sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

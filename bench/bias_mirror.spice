@@ -135,6 +135,7 @@ let switch_drop_mv = 1e3*(vsw_normal - vi_normal)
 let i_vdd_na_normal = -1e9*idd_normal
 let i_vdd_na_test = -1e9*idd_test
 let ratio_err_pct = ratio_worst
+let ratio_err_abs_pct = abs(ratio_worst)
 let compliance_pct_normal = comp_normal
 let compliance_pct_test = comp_test
 let compliance_pct = comp_worst
@@ -164,6 +165,7 @@ echo "i_t7_na_test = $&i_t7_na_test"
 echo "i_ta_na_test = $&i_ta_na_test"
 echo "i_tb_na_test = $&i_tb_na_test"
 echo "ratio_err_pct = $&ratio_err_pct"
+echo "ratio_err_abs_pct = $&ratio_err_abs_pct"
 echo "compliance_pct_normal = $&compliance_pct_normal"
 echo "compliance_pct_test = $&compliance_pct_test"
 echo "compliance_pct = $&compliance_pct"

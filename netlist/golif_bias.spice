@@ -6,53 +6,56 @@
 * ------------------------------------------------------------------------------
 * placement
 * ------------------------------------------------------------------------------
-* 15 x 5 units in a ring of dummies (..). RT is ref0, the test-mode reference,
-* at the centroid, RR are ref01 to ref15, PU is the pull-up and DM an inner
-* dummy. Units of one code are numbered in reading order, left to right from
-* the top row, and the centroid of every code lies on RT.
+* 15 x 5 units in a ring of dummies (..), as layout/golif_bias.py places them
+* from its count table. RT is ref0, the test-mode reference, at the centroid, RR
+* are ref01 to ref15, PU is the pull-up and DM an inner dummy. Every code with
+* an odd count holds one triple of units whose positions sum to zero, and the
+* rest of its units sit in pairs mirrored through RT, so the centroid of every
+* code but PU lies on RT.
 * .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. ..
-* .. RR PU TB T6 RR TB T7 RR TB TA T1 TB T5 RR TB ..
-* .. T7 TB RR T3 TB T4 T2 T5 T4 TB T2 T6 RR T3 T1 ..
-* .. TB T1 T4 TB RR T3 T5 RT T2 T6 RR TB T4 RR TB ..
-* .. T1 T6 RR T3 T2 TB T7 T2 T5 T7 TB T3 RR TB T7 ..
-* .. TB RR T5 TB RR TA TB RR T4 TB T1 T6 TB DM RR ..
+* .. PU T7 RR RR T1 T7 TB T6 TA RR T2 TB T6 TB RR ..
+* .. TB RR TB TB T3 TB T5 TB T4 TB RR TB RR T3 T1 ..
+* .. T2 T6 T4 T3 T5 T5 T1 RT RR T4 T4 T3 T5 T7 T2 ..
+* .. T1 T2 RR TB RR TB T4 TB T5 TB T2 TB TB RR TB ..
+* .. RR TB T6 TB T3 RR TA T7 TB T7 RR T1 RR T6 DM ..
 * .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. ..
 
 * ------------------------------------------------------------------------------
 * mirror units
 * ------------------------------------------------------------------------------
-* Every unit is w=2.5u l=70u. 175 um2 gives sigma(VT) 0.17 mV, near 0.55% of
-* current at gm/ID 31 /V. W/L 0.036 puts 14 nA per square (IC 0.07) in normal
-* mode and 0.22 uA per square (IC 1) in test mode. The width is kept narrow as the
-* drain junction and gate-drain tunnelling leakage grow with it and set the
-* compliance of a 0.57 nA unit at fast_hot.
+* Every unit is w=8.15u l=18.5u, 151 um2, so sigma(VT) is 0.18 mV, 0.54% of
+* current at gm/ID 30 /V. W/L 0.44 holds the inversion level at 0.1 or less in
+* test mode (9.1 nA a unit at 70 C, 7.3 nA at 0 C). Drain junction and
+* gate-drain tunnelling leakage grow with W and set the compliance of a 0.57 nA
+* unit at fast_hot, so W is the least that both bounds allow.
 * A group of units is one device with a finger a unit. Its mismatch draw scales
 * with area as separate units would, and the layout places the fingers apart as
-* the grid above shows.
+* the grid above shows. Each unit is drawn with its own 0.34 um source and drain,
+* and the junction areas below are those of the drawn units.
 
 * reference, always connected
-xref0     IPTAT        gate  VDD VDD sg13_lv_pmos w=2.5u l=70u
+xref0     IPTAT        gate VDD VDD sg13_lv_pmos w=8.15u    l=18.5u ng=1  as=2.771p  ad=2.771p  ps=16.98u  pd=16.98u
 
 * reference, switched out in test mode
-xref_sw    ref_switched gate  VDD VDD sg13_lv_pmos w=37.5u l=70u ng=15 $ fifteen units, ref01 to ref15
+xref_sw   ref_switched gate VDD VDD sg13_lv_pmos w=122.25u  l=18.5u ng=15 as=41.57p  ad=41.57p  ps=254.7u  pd=254.7u  $ ref01 to ref15
 
 * integrator tails
-xt1        T1           gate  VDD VDD sg13_lv_pmos w=12.5u l=70u ng=5   $ five units
-xt2        T2           gate  VDD VDD sg13_lv_pmos w=12.5u l=70u ng=5   $ five units
-xt3        T3           gate  VDD VDD sg13_lv_pmos w=12.5u l=70u ng=5   $ five units
-xt4        T4           gate  VDD VDD sg13_lv_pmos w=12.5u l=70u ng=5   $ five units
-xt5        T5           gate  VDD VDD sg13_lv_pmos w=12.5u l=70u ng=5   $ five units
-xt6        T6           gate  VDD VDD sg13_lv_pmos w=12.5u l=70u ng=5   $ five units
-xt7        T7           gate  VDD VDD sg13_lv_pmos w=12.5u l=70u ng=5   $ five units
+xt1       T1           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt2       T2           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt3       T3           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt4       T4           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt5       T5           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt6       T6           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt7       T7           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
 
 * g_a tail
-xta        TA           gate  VDD VDD sg13_lv_pmos w=5u l=70u ng=2      $ two units
+xta       TA           gate VDD VDD sg13_lv_pmos w=16.3u    l=18.5u ng=2  as=5.542p  ad=5.542p  ps=33.96u  pd=33.96u  $ two units
 
 * buffer tail
-xtb        TB           gate  VDD VDD sg13_lv_pmos w=50u l=70u ng=20    $ twenty units
+xtb       TB           gate VDD VDD sg13_lv_pmos w=163u     l=18.5u ng=20 as=55.42p  ad=55.42p  ps=339.6u  pd=339.6u  $ twenty units
 
 * pull-up for the gate follower
-xpullup   gate         gate  VDD VDD sg13_lv_pmos w=2.5u l=70u
+xpullup   gate         gate VDD VDD sg13_lv_pmos w=8.15u    l=18.5u ng=1  as=2.771p  ad=2.771p  ps=16.98u  pd=16.98u
 
 * dummies
 * The ring and the inner dummy have every terminal on VDD, so they carry no
@@ -66,8 +69,8 @@ xpullup   gate         gate  VDD VDD sg13_lv_pmos w=2.5u l=70u
 * follower sinks it instead of the one 8 nA reference unit. The follower also
 * lifts the reference drains by its VSG, so they stay saturated at fast_hot.
 * Without xcomp the loop rings at about 2 kHz, because the gate line holds
-* 13,000 um2 of gate and the follower carries one unit of current.
-xfollow  VSS          IPTAT  gate  VDD sg13_lv_pmos w=2u l=2u    $ W/L 1, weak inversion, 4 um2 so its gate leaks little into IPTAT
+* 11,200 um2 of gate and the follower carries one unit of current.
+xfollow  VSS          IPTAT  gate  VDD sg13_lv_pmos w=1u l=30u    $ W/L 1/30 lowers IPTAT, so the TM switch is on at fast_hot
 xcomp    IPTAT        gate   cap_cmim w=58u l=58u                $ 5 pF, damps the follower loop
 
 * ------------------------------------------------------------------------------
