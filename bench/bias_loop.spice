@@ -8,26 +8,30 @@ Golif bias follower loop gain at IPTAT, both modes, 1 pF and 10 pF pin
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* PTAT source on the pin side of the break
-bptat pin 0 i=8n*(temper+273.15)/300.15
-rptat pin 0 10G
-cptat pin 0 {cpin}
+* PTAT source with its impedance
+bptat iptat 0 i=8n*(temper+273.15)/300.15
+rptat iptat 0 10G
+cptat iptat 0 {cpin}
 
-* array, tails held at 0.65 V
+* array, tails held at 0.45 V as in bias_mirror
 btm tm 0 v = v(vdd)*{tm}
 xbias vdd vss iptat tm idle idle idle idle idle idle idle idle idle golif_bias
-vidle idle 0 0.65
+vidle idle 0 0.45
 
-* loop opened at IPTAT by Middlebrook's double injection
-* vinj and iinj are both zero at DC, so the loop keeps its operating point.
-vinj iptat pin dc 0 ac 0
-iinj 0 iptat dc 0 ac 0
+* loop at IPTAT by Blackman's relation, T = Z_open / Z_closed - 1
+* The follower, its capacitor and the reference units close the loop inside the
+* array, so no branch at a port carries it and a series injection at IPTAT reads
+* zero. Z_closed is IPTAT's impedance as built, and Z_open the same with the gate
+* line held at AC ground by cgate, which carries no DC current and so keeps the
+* operating point. Every path of the loop passes through the gate line.
+iinj 0 iptat dc 0 ac 1
+cgate xbias.gate 0 {cgate}
 
-.param tm=0 cpin=1p
+.param tm=0 cpin=1p cgate=1e-18
 
 .control
 set num_threads=1
-save v(iptat) v(pin) i(vinj)
+save v(iptat)
 
 let pm_case = vector(4)
 let ugf_case = vector(4)
@@ -35,36 +39,32 @@ let case = 0
 
 foreach mode 0 1
   foreach pin_cap 1p 10p
-    alterparam tm = $mode
-    alterparam cpin = $pin_cap
-    reset
 
-    * voltage run, then current run
+    * closed, then opened at the gate line
     * Each sweep's plot is named as it is made, because an operating point can
     * add plots of its own.
-    alter vinj acmag=1
-    alter iinj acmag=0
+    alterparam tm = $mode
+    alterparam cpin = $pin_cap
+    alterparam cgate = 1e-18
+    reset
     ac dec 40 10m 100meg
-    set voltage_run = $curplot
-    alter vinj acmag=0
-    alter iinj acmag=1
+    set closed_run = $curplot
+    alterparam cgate = 1
+    reset
     ac dec 40 10m 100meg
-    set current_run = $curplot
+    set open_run = $curplot
 
-    * Middlebrook: T = (Tv Ti - 1) / (Tv + Ti + 2)
-    let voltage_gain = -{$voltage_run}.v(pin) / {$voltage_run}.v(iptat)
-    let current_gain = i(vinj) / (1 - i(vinj))
-    let loop = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
+    let loop = v(iptat) / {$closed_run}.v(iptat) - 1
     let loop_db = db(loop)
     let loop_deg = cph(loop) * 180 / pi
     let ugf = 0
     let phase_first = 0
-    let last = 0
+    let ugf_last = 0
     let phase_last = 0
     meas ac ugf when loop_db=0 fall=1
     meas ac phase_first find loop_deg at=ugf
-    meas ac last when loop_db=0 fall=LAST
-    meas ac phase_last find loop_deg at=last
+    meas ac ugf_last when loop_db=0 fall=LAST
+    meas ac phase_last find loop_deg at=ugf_last
 
     * worse of the first and last crossing
     let pm = 180 + phase_first

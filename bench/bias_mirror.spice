@@ -18,26 +18,28 @@ cptat iptat 0 1p
 vtm tm_drive 0 pulse(0 {vdd} 100m 10u 10u 1 2)
 rtm tm_drive tm 10k
 
-* tail nodes held at 0.65 V
+* tail nodes held at 0.45 V
+* The OTA's tail sits near 0.45 V at fast_hot in normal mode (ota bench,
+* tail V_SD 0.874 V), where the gate-drain tunnelling of the units is largest.
 * T1 steps to 0.55 and 0.80 V in each mode, then its V_SD ramps from 0.45 V
 * to 0.02 V for the headroom figure.
-vt1 t1 0 pwl(0 0.65 60m 0.65 60.01m 0.55 80m 0.55 80.01m 0.80 100m 0.80 100.01m 0.65
-+ 160m 0.65 160.01m 0.55 180m 0.55 180.01m 0.80 200m 0.80 201m {vdd-0.45}
+vt1 t1 0 pwl(0 0.45 60m 0.45 60.01m 0.55 80m 0.55 80.01m 0.80 100m 0.80 100.01m 0.45
++ 160m 0.45 160.01m 0.55 180m 0.55 180.01m 0.80 200m 0.80 201m {vdd-0.45}
 + 210m {vdd-0.45} 260m {vdd-0.02})
-vt2 t2 0 0.65
-vt3 t3 0 0.65
-vt4 t4 0 0.65
-vt5 t5 0 0.65
-vt6 t6 0 0.65
-vt7 t7 0 0.65
-vta ta 0 0.65
-vtb tb 0 0.65
+vt2 t2 0 0.45
+vt3 t3 0 0.45
+vt4 t4 0 0.45
+vt5 t5 0 0.45
+vt6 t6 0 0.45
+vt7 t7 0 0.45
+vta ta 0 0.45
+vtb tb 0 0.45
 
 xdut vdd vss iptat tm t1 t2 t3 t4 t5 t6 t7 ta tb golif_bias
 
 .control
 set num_threads=1
-save i(vt1) i(vt2) i(vt3) i(vt4) i(vt5) i(vt6) i(vt7) i(vta) i(vtb) i(vdd) i(vptat) v(iptat) v(xdut.gate) v(xdut.ref_switched)
+save i(vt1) i(vt2) i(vt3) i(vt4) i(vt5) i(vt6) i(vt7) i(vta) i(vtb) i(vdd) i(vss) i(vptat) v(iptat) v(xdut.gate) v(xdut.ref_switched)
 tran 50u 260m 0 200u
 
 * settled windows
@@ -48,6 +50,8 @@ meas tran vi_test avg v(iptat) from=150m to=160m
 meas tran vsw_normal avg v(xdut.ref_switched) from=50m to=60m
 meas tran idd_normal avg i(vdd) from=50m to=60m
 meas tran idd_test avg i(vdd) from=150m to=160m
+meas tran iss_normal avg i(vss) from=50m to=60m
+meas tran iss_test avg i(vss) from=150m to=160m
 meas tran t1_normal avg i(vt1) from=50m to=60m
 meas tran t2_normal avg i(vt2) from=50m to=60m
 meas tran t3_normal avg i(vt3) from=50m to=60m
@@ -134,6 +138,8 @@ let leak_pct_test = 100*(vi_test/10g)/iptat_test
 let switch_drop_mv = 1e3*(vsw_normal - vi_normal)
 let i_vdd_na_normal = -1e9*idd_normal
 let i_vdd_na_test = -1e9*idd_test
+let i_vss_na_normal = 1e9*iss_normal
+let i_vss_na_test = 1e9*iss_test
 let ratio_err_pct = ratio_worst
 let ratio_err_abs_pct = abs(ratio_worst)
 let compliance_pct_normal = comp_normal
@@ -176,6 +182,8 @@ echo "leak_pct_test = $&leak_pct_test"
 echo "switch_drop_mv = $&switch_drop_mv"
 echo "i_vdd_na_normal = $&i_vdd_na_normal"
 echo "i_vdd_na_test = $&i_vdd_na_test"
+echo "i_vss_na_normal = $&i_vss_na_normal"
+echo "i_vss_na_test = $&i_vss_na_test"
 echo "vsd_headroom_mv = $&vsd_headroom_mv"
 echo "sat_150mv_pct = $&sat_150mv_pct"
 echo "settle_ppm_normal = $&settle_ppm_normal"

@@ -13,8 +13,10 @@ import gdstk
 # ------------------------------------------------------------------------------
 # RT is the test-mode reference unit (ref0), RR the fifteen switched reference
 # units, PU the follower's pull-up. Every other code is a tail of the filter.
+# Two pull-up units keep the follower's VSG, and so the TM switch's gate drive,
+# at fast_hot, where the tails' gate-drain tunnelling is largest.
 COUNTS = {
-    "RT": 1, "RR": 15, "PU": 1,
+    "RT": 1, "RR": 15, "PU": 2,
     "T1": 5, "T2": 5, "T3": 5, "T4": 5, "T5": 5, "T6": 5, "T7": 5,
     "TA": 2, "TB": 20,
 }
@@ -58,7 +60,7 @@ PITCH_Y = 16.6
 TRACK_Y0 = 9.4                # first channel track above a unit's origin
 TRACK_PITCH = 0.5
 RISER_PITCH = 0.6
-GATE_PAD_Y = 8.40             # gate contacts above the active
+CAP_X0 = 170.0                # compensation capacitors below the array
 
 TRACKS = ["gate", "IPTAT", "ref_switched", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "TA", "TB", "VDD"]
 
@@ -184,7 +186,8 @@ def try_placement(counts, columns, rows, rng):
     pairs = sorted({tuple(sorted([cell, (-cell[0], -cell[1])])) for cell in free})
     rng.shuffle(pairs)
     demand = {code: (count - 3 * (code in odd)) // 2 for code, count in counts.items() if code not in ("RT", "PU")}
-    if sum(demand.values()) + ("PU" in counts) > len(pairs):
+    pull_up = counts.get("PU", 0)
+    if 2 * sum(demand.values()) + pull_up > 2 * len(pairs):
         return None
     queue = list(pairs)
     while any(demand.values()):
@@ -193,9 +196,11 @@ def try_placement(counts, columns, rows, rng):
                 for cell in queue.pop():
                     grid[cell] = code
                 demand[code] -= 1
-    for index, pair in enumerate(queue):
-        grid[pair[0]] = "PU" if index == 0 and "PU" in counts else "DM"
-        grid[pair[1]] = "DM"
+
+    # pull-up units, which set no ratio, then inner dummies
+    rest = [cell for pair in queue for cell in pair]
+    for index, cell in enumerate(rest):
+        grid[cell] = "PU" if index < pull_up else "DM"
 
     # every ratio code centred on RT
     for code in counts:
@@ -243,14 +248,9 @@ def draw(cell, grid, columns, rows=GRID_ROWS):
         d.via1(riser_x["VDD"], y0 - 1.0)
         d.via2(riser_x["VDD"], y0 - 1.0)
 
-        # channel tracks to the risers
-        for net, y in track_y.items():
-            if net == "VDD":
-                continue
-            d.box(METAL2, 0.0, y0 + y - 0.1, riser_x["VDD"] + 0.3, y0 + y + 0.1)
-            d.via2(riser_x[net], y0 + y)
 
     # units
+    start = {}
     for column in range(all_columns):
         for row in range(all_rows):
             x0, y0 = column * PITCH_X, row * PITCH_Y
@@ -270,6 +270,14 @@ def draw(cell, grid, columns, rows=GRID_ROWS):
             d.via1(drain[0], y0 + track_y[net])
             d.box(METAL1, gate[0] - 0.13, gate[1], gate[0] + 0.13, y0 + track_y["gate"] + 0.145)
             d.via1(gate[0], y0 + track_y["gate"])
+            for used, x in ((net, drain[0]), ("gate", gate[0])):
+                start[(row, used)] = min(x, start.get((row, used), x))
+
+    # channel tracks, each from its first via to its riser
+    for (row, net), x in start.items():
+        y = row * PITCH_Y + track_y[net]
+        d.box(METAL2, x - 0.3, y - 0.1, riser_x[net] + 0.19, y + 0.1)
+        d.via2(riser_x[net], y)
 
     # risers, and the staircase of the nets that leave for the periphery
     leaving = ["gate", "ref_switched", "IPTAT", "VDD"]
@@ -329,7 +337,7 @@ def draw_periphery(d, stair_y, riser_x, x0):
     d.box(METAL1, inv_n[0][0] - 0.13, ptap_y, inv_n[0][0] + 0.13, sub_y + 0.1)
 
     # gate line: follower source, capacitor bottom plate
-    run("gate", x0 + 59.8)
+    run("gate", follower[0][0] + 0.145)
     d.via1(follower[0][0], stair_y["gate"])
     d.box(METAL1, follower[0][0] - 0.13, stair_y["gate"], follower[0][0] + 0.13, well_y + 0.5)
 
@@ -341,7 +349,7 @@ def draw_periphery(d, stair_y, riser_x, x0):
     d.via1(switch[1][0], sub_y + 0.25)
 
     # IPTAT: follower gate, switch source, capacitor top plate
-    run("IPTAT", x0 + 66.0)
+    run("IPTAT", switch[0][0] + 0.1)
     d.via1(follower[2][0], stair_y["IPTAT"])
     d.box(METAL1, follower[2][0] - 0.13, follower[2][1], follower[2][0] + 0.13, stair_y["IPTAT"])
     d.box(METAL2, switch[0][0] - 0.1, sub_y + 0.25, switch[0][0] + 0.1, stair_y["IPTAT"])
@@ -356,40 +364,49 @@ def draw_periphery(d, stair_y, riser_x, x0):
     d.box(METAL1, inv_n[2][0] - 0.13, inv_n[2][1], inv_n[2][0] + 0.13, inv_p[2][1])
     d.label(METAL1, "TM", inv_n[2][0], sub_y + 5.0, width=0.2)
 
-    # compensation capacitor, top plate on IPTAT, bottom plate on the gate line
-    side = 58.0
-    cx, cy = x0 + 2.0, -45.0 - side
+    # compensation capacitors below the array, top plates on IPTAT
+    side = 74.0
+    for index in range(2):
+        cx, cy = CAP_X0 + index * (side + 6.0), -12.0 - side
+        top_hi = capacitor(d, cx, cy, side)
+
+        # top plate up onto a Metal5 island, then Metal3 to the IPTAT run
+        island_x, island_y = cx + side / 2, -9.5
+        d.box(TOPMETAL1, island_x - 1.5, cy + top_hi - 2.0, island_x + 1.5, island_y + 1.0)
+        d.box(METAL5, island_x - 1.5, island_y - 1.0, island_x + 1.5, island_y + 1.0)
+        for dx in (-0.5, 0.5):
+            d.box(TOPVIA1, island_x + dx - 0.21, island_y - 0.21, island_x + dx + 0.21, island_y + 0.21)
+        d.via_stack_m3_m5(island_x, island_y)
+        d.box(METAL3, island_x - 0.1, island_y, island_x + 0.1, stair_y["IPTAT"])
+        d.via2(island_x, stair_y["IPTAT"])
+
+        # bottom plate up on Metal3 to the gate run
+        plate_x, plate_y = cx + 2.0, cy + side - 1.0
+        d.via_stack_m3_m5(plate_x, plate_y)
+        d.box(METAL3, plate_x - 0.1, plate_y, plate_x + 0.1, stair_y["gate"])
+        d.via2(plate_x, stair_y["gate"])
+    d.box(METAL2, CAP_X0 + 1.8, stair_y["gate"] - 0.1, riser_x["gate"], stair_y["gate"] + 0.1)
+    d.box(METAL2, CAP_X0 + side / 2 - 0.2, stair_y["IPTAT"] - 0.1, riser_x["IPTAT"], stair_y["IPTAT"] + 0.1)
+
+    # port labels on the runs
+    d.label(METAL2, "VDD", riser_x["VDD"] + 2.0, stair_y["VDD"], width=0.2)
+    d.label(METAL2, "IPTAT", riser_x["VDD"] + 2.0, stair_y["IPTAT"], width=0.2)
+
+
+def capacitor(d, cx, cy, side):
+    """cap_cmim of side x side um at (cx, cy); returns the top plate's upper edge offset."""
     d.box(MIM, cx, cy, cx + side, cy + side)
     d.box(METAL5, cx - 0.6, cy - 0.6, cx + side + 0.6, cy + side + 0.6)
     count = int((side - 0.72 + 0.84) / 1.26 + 1e-6)
     offset = snap((side - (count * 1.26 - 0.84 + 0.72)) / 2)
     for i in range(count):
         for j in range(count):
-            vx, vy = cx + offset + 0.36 + 1.26 * i, cy + offset + 0.36 + 1.26 * j
-            d.box(VMIM, vx, vy, vx + 0.42, vy + 0.42)
-    top_lo = offset - 0.06
-    top_hi = offset + 0.36 + 1.26 * (count - 1) + 0.42 + 0.42
-    d.box(TOPMETAL1, cx + top_lo, cy + top_lo, cx + top_hi, cy + top_hi)
-
-    # top plate out to a Metal5 island, up on Metal3 to the IPTAT run
-    island_x, island_y = x0 + 66.0, cy + side - 5.0
-    d.box(TOPMETAL1, cx + top_hi - 1.0, island_y - 1.0, island_x + 1.5, island_y + 1.0)
-    d.box(METAL5, island_x - 1.5, island_y - 1.0, island_x + 1.5, island_y + 1.0)
-    for dx in (-0.5, 0.5):
-        d.box(TOPVIA1, island_x + dx - 0.21, island_y - 0.21, island_x + dx + 0.21, island_y + 0.21)
-    d.via_stack_m3_m5(island_x, island_y)
-    d.box(METAL3, island_x - 0.1, island_y, island_x + 0.1, stair_y["IPTAT"])
-    d.via2(island_x, stair_y["IPTAT"])
-
-    # bottom plate up on Metal3 to the gate run
-    plate_x, plate_y = x0 + 59.8, cy + side - 2.0
-    d.via_stack_m3_m5(plate_x, plate_y)
-    d.box(METAL3, plate_x - 0.1, plate_y, plate_x + 0.1, stair_y["gate"])
-    d.via2(plate_x, stair_y["gate"])
-
-    # port labels on the runs
-    d.label(METAL2, "VDD", riser_x["VDD"] + 2.0, stair_y["VDD"], width=0.2)
-    d.label(METAL2, "IPTAT", riser_x["VDD"] + 2.0, stair_y["IPTAT"], width=0.2)
+            x, y = cx + offset + 0.36 + 1.26 * i, cy + offset + 0.36 + 1.26 * j
+            d.box(VMIM, x, y, x + 0.42, y + 0.42)
+    low = offset - 0.06
+    high = offset + 0.36 + 1.26 * (count - 1) + 0.42 + 0.42
+    d.box(TOPMETAL1, cx + low, cy + low, cx + high, cy + high)
+    return high
 
 
 def build():

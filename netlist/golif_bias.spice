@@ -7,17 +7,17 @@
 * placement
 * ------------------------------------------------------------------------------
 * 15 x 5 units in a ring of dummies (..), as layout/golif_bias.py places them
-* from its count table. RT is ref0, the test-mode reference, at the centroid, RR
-* are ref01 to ref15, PU is the pull-up and DM an inner dummy. Every code with
-* an odd count holds one triple of units whose positions sum to zero, and the
-* rest of its units sit in pairs mirrored through RT, so the centroid of every
-* code but PU lies on RT.
+* from its count table. RT is ref0, the test-mode reference, at the centroid,
+* RR are ref01 to ref15 and PU the pull-up. Every code with an odd count holds
+* one triple of units whose positions sum to zero, and the rest of its units
+* sit in pairs mirrored through RT, so the centroid of every code but PU lies
+* on RT.
 * .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. ..
 * .. PU T7 RR RR T1 T7 TB T6 TA RR T2 TB T6 TB RR ..
 * .. TB RR TB TB T3 TB T5 TB T4 TB RR TB RR T3 T1 ..
 * .. T2 T6 T4 T3 T5 T5 T1 RT RR T4 T4 T3 T5 T7 T2 ..
 * .. T1 T2 RR TB RR TB T4 TB T5 TB T2 TB TB RR TB ..
-* .. RR TB T6 TB T3 RR TA T7 TB T7 RR T1 RR T6 DM ..
+* .. RR TB T6 TB T3 RR TA T7 TB T7 RR T1 RR T6 PU ..
 * .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. ..
 
 * ------------------------------------------------------------------------------
@@ -55,11 +55,14 @@ xta       TA           gate VDD VDD sg13_lv_pmos w=16.3u    l=18.5u ng=2  as=5.5
 xtb       TB           gate VDD VDD sg13_lv_pmos w=163u     l=18.5u ng=20 as=55.42p  ad=55.42p  ps=339.6u  pd=339.6u  $ twenty units
 
 * pull-up for the gate follower
-xpullup   gate         gate VDD VDD sg13_lv_pmos w=8.15u    l=18.5u ng=1  as=2.771p  ad=2.771p  ps=16.98u  pd=16.98u
+* With one unit and the tails near 0.45 V, the follower's VSG fell to 80 mV at
+* fast_hot in normal mode, IPTAT rose to 1.13 V and the TM switch, left with
+* 0.19 V of gate drive, dropped 130 mV. Two units hold IPTAT near 1.03 V.
+xpullup   gate         gate VDD VDD sg13_lv_pmos w=16.3u    l=18.5u ng=2  as=5.542p  ad=5.542p  ps=33.96u  pd=33.96u  $ two units
 
 * dummies
-* The ring and the inner dummy have every terminal on VDD, so they carry no
-* current and are left to the layout.
+* The ring of dummies has every terminal on VDD, so it carries no current and
+* is left to the layout.
 
 * ------------------------------------------------------------------------------
 * gate drive
@@ -68,10 +71,13 @@ xpullup   gate         gate VDD VDD sg13_lv_pmos w=8.15u    l=18.5u ng=1  as=2.7
 * gate tunnelling current reaches a few nA at fast_hot in test mode, and the
 * follower sinks it instead of the one 8 nA reference unit. The follower also
 * lifts the reference drains by its VSG, so they stay saturated at fast_hot.
-* Without xcomp the loop rings at about 2 kHz, because the gate line holds
-* 11,200 um2 of gate and the follower carries one unit of current.
+* The gate line holds 11,200 um2 of gate and the follower carries one unit of
+* current, so without xcomp1 and xcomp2 the loop rings near 1 to 2 kHz. With
+* 16 pF the phase margin is 65 degrees or more with 1 pF or 10 pF on IPTAT, in
+* both modes (bias_loop bench). 5 pF gave 50 degrees in test mode with 1 pF.
 xfollow  VSS          IPTAT  gate  VDD sg13_lv_pmos w=1u l=30u    $ W/L 1/30 lowers IPTAT, so the TM switch is on at fast_hot
-xcomp    IPTAT        gate   cap_cmim w=58u l=58u                $ 5 pF, damps the follower loop
+xcomp1   IPTAT        gate   cap_cmim w=74u l=74u                $ 8.2 pF, two in parallel damp the follower loop
+xcomp2   IPTAT        gate   cap_cmim w=74u l=74u                $ 74 um sides keep each under the kit's 5625 um2
 
 * ------------------------------------------------------------------------------
 * test-mode switch

@@ -61,15 +61,6 @@ cw_x7  X7     VSS 60f
 cw_gap GA_P   VSS 10f
 cw_gan GA_N   VSS 10f
 cw_gao GA_OUT VSS 15f
-cw_t1  T1     VSS 10f
-cw_t2  T2     VSS 10f
-cw_t3  T3     VSS 10f
-cw_t4  T4     VSS 10f
-cw_t5  T5     VSS 10f
-cw_t6  T6     VSS 10f
-cw_t7  T7     VSS 10f
-cw_ta  TA     VSS 10f
-cw_tb  TB     VSS 10f
 cw_out VOUT   VSS 20f
 
 .ends golif_filter
