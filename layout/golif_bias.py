@@ -28,39 +28,40 @@ SEED = 7
 # ------------------------------------------------------------------------------
 # layers (GDS layer, datatype)
 # ------------------------------------------------------------------------------
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-MIM = (36, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
+ACTIV     = (1, 0)
+GATPOLY   = (5, 0)
+CONT      = (6, 0)
+METAL1    = (8, 0)
+PSD       = (14, 0)
+VIA1      = (19, 0)
+METAL2    = (10, 0)
+VIA2      = (29, 0)
+METAL3    = (30, 0)
+NWELL     = (31, 0)
+MIM       = (36, 0)
+VIA3      = (49, 0)
+METAL4    = (50, 0)
+VIA4      = (66, 0)
+METAL5    = (67, 0)
+TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
-VMIM = (129, 0)
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
+VMIM      = (129, 0)
+TEXT      = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+PIN       = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 
 # ------------------------------------------------------------------------------
 # unit geometry, um
 # ------------------------------------------------------------------------------
-UNIT_W = 8.15
-UNIT_L = 18.5
-SD = 0.34                     # source or drain length, gives as = w * 0.34
-PITCH_X = 19.6
-PITCH_Y = 16.6
-TRACK_Y0 = 9.4                # first channel track above a unit's origin
-TRACK_PITCH = 0.5
-RISER_PITCH = 0.6
-CAP_X0 = 170.0                # compensation capacitors below the array
+UNIT_W       = 8.15
+UNIT_L       = 18.5
+SD           = 0.34           # source or drain length, gives as = w * 0.34
+PITCH_X      = 19.6
+PITCH_Y      = 16.6
+TRACK_Y0     = 9.4            # first channel track above a unit's origin
+TRACK_PITCH  = 0.5
+RISER_PITCH  = 0.6
+PERIPHERY_X0 = 110.0          # follower, TM switch and inverter below the array
+CAP_X0       = 170.0          # compensation capacitors beside them
 
 TRACKS = ["gate", "IPTAT", "ref_switched", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "TA", "TB", "VDD"]
 
@@ -248,7 +249,6 @@ def draw(cell, grid, columns, rows=GRID_ROWS):
         d.via1(riser_x["VDD"], y0 - 1.0)
         d.via2(riser_x["VDD"], y0 - 1.0)
 
-
     # units
     start = {}
     for column in range(all_columns):
@@ -287,14 +287,13 @@ def draw(cell, grid, columns, rows=GRID_ROWS):
         d.box(METAL3, x - 0.1, bottom[net] - 0.145, x + 0.1, (all_rows - 1) * PITCH_Y + track_y["TB"] + 0.145)
         if net not in leaving:
             d.label(METAL3, net, x, bottom[net] + 0.1, width=0.2)
-    periphery_x = riser_x0 + RISER_PITCH * len(TRACKS) + 4.0
     for net in leaving:
         d.via2(riser_x[net], stair_y[net])
-    return d, stair_y, riser_x, periphery_x
+    return d, stair_y, riser_x
 
 
 def draw_periphery(d, stair_y, riser_x, x0):
-    """Follower, compensation capacitor, TM switch and its inverter."""
+    """Follower, compensation capacitors, TM switch and its inverter."""
 
     def run(net, x_to):
         d.box(METAL2, riser_x[net] - 0.145, stair_y[net] - 0.1, x_to, stair_y[net] + 0.1)
@@ -348,11 +347,13 @@ def draw_periphery(d, stair_y, riser_x, x0):
     d.via2(switch[1][0], sub_y + 0.25)
     d.via1(switch[1][0], sub_y + 0.25)
 
-    # IPTAT: follower gate, switch source, capacitor top plate
-    run("IPTAT", switch[0][0] + 0.1)
+    # IPTAT: follower gate, and the switch source on Metal3
+    run("IPTAT", follower[2][0] - 0.19)
     d.via1(follower[2][0], stair_y["IPTAT"])
     d.box(METAL1, follower[2][0] - 0.13, follower[2][1], follower[2][0] + 0.13, stair_y["IPTAT"])
-    d.box(METAL2, switch[0][0] - 0.1, sub_y + 0.25, switch[0][0] + 0.1, stair_y["IPTAT"])
+    d.via2(switch[0][0], stair_y["IPTAT"])
+    d.box(METAL3, switch[0][0] - 0.1, sub_y + 0.25, switch[0][0] + 0.1, stair_y["IPTAT"])
+    d.via2(switch[0][0], sub_y + 0.25)
     d.via1(switch[0][0], sub_y + 0.25)
 
     # tm_inv: inverter drains to the switch gate
@@ -389,8 +390,8 @@ def draw_periphery(d, stair_y, riser_x, x0):
     d.box(METAL2, CAP_X0 + side / 2 - 0.2, stair_y["IPTAT"] - 0.1, riser_x["IPTAT"], stair_y["IPTAT"] + 0.1)
 
     # port labels on the runs
-    d.label(METAL2, "VDD", riser_x["VDD"] + 2.0, stair_y["VDD"], width=0.2)
-    d.label(METAL2, "IPTAT", riser_x["VDD"] + 2.0, stair_y["IPTAT"], width=0.2)
+    d.label(METAL2, "VDD", riser_x["gate"] - 2.0, stair_y["VDD"], width=0.2)
+    d.label(METAL2, "IPTAT", riser_x["gate"] - 2.0, stair_y["IPTAT"], width=0.2)
 
 
 def capacitor(d, cx, cy, side):
@@ -413,8 +414,8 @@ def build():
     grid, columns = placement()
     library = gdstk.Library("golif_bias", unit=1e-6, precision=5e-9)
     cell = library.new_cell("golif_bias")
-    d, stair_y, riser_x, periphery_x = draw(cell, grid, columns)
-    draw_periphery(d, stair_y, riser_x, periphery_x)
+    d, stair_y, riser_x = draw(cell, grid, columns)
+    draw_periphery(d, stair_y, riser_x, PERIPHERY_X0)
     return library, grid, columns
 
 

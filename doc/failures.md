@@ -59,3 +59,23 @@ To cut simulation time the repeated OTA and mirror units were merged into one de
 ## 14 GA_OUT left floating
 
 With both selects low, and while the supply ramped, nothing held GA_OUT, so g_a drove it toward a rail and the operating point of some mismatch samples failed with GA_OUT at NaN. The same state would dump g_a's output charge onto X2 or X3 at the next tap change. Two series switches (S7), on only while both selects are low, now park GA_OUT on VCM, and the samples that failed converge.
+
+## 15 Bias units at inversion level 0.1 and the TM switch
+
+The mirror units were resized from 2.5/70 um to 8.15/18.5 um, so that every ratio device sits at inversion level 0.1 or less in test mode. At fast_hot the lower VSG of the wider units lifted IPTAT to 1.13 V in normal mode, which left the TM switch 0.19 V of gate drive. It dropped 142 mV, the fifteen switched units lost their V_SD and the test-mode ratio error read -23% (bias_mirror, schematic). A follower of W/L 1/30 (1/30 um in place of 2/2 um) lowers IPTAT by 65 to 75 mV, and the switch drop fell to 5 mV.
+
+## 16 Pull-up current with the tails near 0.45 V
+
+The bias_mirror bench held the tails at 0.65 V, while the OTA's tail sits near 0.45 V at fast_hot in normal mode (ota bench, tail V_SD 0.874 V). With the tails at 0.45 V and one pull-up unit, the follower's VSG fell to 80 mV at fast_hot, IPTAT rose to 1.13 V, the TM switch dropped 130 mV and the outputs read 17% high in normal mode. A wider switch (2/1 um) did not help. Two pull-up units hold IPTAT at 1.03 V and the switch drop at 2 mV, and the bench now holds the tails at 0.45 V.
+
+## 17 Test-mode ratio at fast_hot
+
+With the units of entry 15 the test-mode ratio error at fast_hot is -3.9% on the schematic and -3.1% on the extracted array, against 2% (bias_mirror, tails at 0.45 V), and -2.6% with the tails at 0.65 V. Typ and slow_cold stay within 0.7%. The tails' drains sit 0.7 to 0.8 V below the gate line, the reference drains only 0.2 to 0.3 V, so the gate-drain tunnelling and the drain-voltage dependence of the wide units add to every output in normal mode and to a sixteenth as much in test mode. A one-device DC sweep at fast_hot gave 11 pA of gate current a unit at V_D = 0.5 V, against 0.57 nA of drain current. Both terms grow with W, and W can't fall below 8.1 um while W/L stays at 0.44 or more and the unit at 150 um2. Lowering IPTAT by another 40 mV, which brings the reference drains closer to the tails, moved the error by 0.1% or less. This is not fixed. A cascode on every output, which would hold the unit drains near the reference drains, is the candidate, and it has to fit the 150 mV tail headroom at slow_cold.
+
+## 18 Bias follower loop margin
+
+A series double injection at the IPTAT pin reads a loop gain of zero at every frequency, because the follower, the compensation capacitor and the reference units close the loop inside the array and no branch at a port carries it. The bias_loop bench therefore takes T = Z_open / Z_closed - 1 at IPTAT, with the gate line held at AC ground in the open case by a capacitor that carries no DC current. With the 5 pF capacitor the margin was 50 to 53 degrees in test mode with 1 pF on the pin, at every corner (schematic). Two 8.2 pF cap_cmim in parallel, each under the kit's 5625 um2, give 65.6 degrees or more on the schematic and 66.1 degrees or more on the extracted array. A larger capacitor was preferred to a series resistor, because a zero near the 1 kHz crossing needs about 10 MOhm.
+
+## 19 First drawing of the bias array
+
+The first GDS failed LVS with VDD, VSS, IPTAT and TM shorted, because Metal2 runs of the small devices crossed each other below the array. The runs were re-laid with the long verticals on Metal3. KLayout's deck also found pSD less than 0.30 um beyond the PMOS gates (pSD.i), single via pads under the Metal2 least area (M2.d) and TopMetal1 too tight around TopVia1 (TV1.d). All were fixed in the script.
