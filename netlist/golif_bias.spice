@@ -25,9 +25,9 @@
 * ------------------------------------------------------------------------------
 * Every unit is w=8.15u l=18.5u, 151 um2, so sigma(VT) is 0.18 mV, 0.54% of
 * current at gm/ID 30 /V. W/L 0.44 holds the inversion level at 0.1 or less in
-* test mode (9.1 nA a unit at 70 C, 7.3 nA at 0 C). Drain junction and
-* gate-drain tunnelling leakage grow with W and set the compliance of a 0.57 nA
-* unit at fast_hot, so W is the least that both bounds allow.
+* test mode (9.1 nA a unit at 70 C, 7.3 nA at 0 C). Gate-drain tunnelling
+* grows with W and, with the tails near 0.45 V, adds about 3% to a 0.57 nA unit
+* at fast_hot in normal mode, so W is the least that both bounds allow.
 * A group of units is one device with a finger a unit. Its mismatch draw scales
 * with area as separate units would, and the layout places the fingers apart as
 * the grid above shows. Each unit is drawn with its own 0.34 um source and drain,
@@ -71,7 +71,7 @@ xpullup   gate         gate VDD VDD sg13_lv_pmos w=16.3u    l=18.5u ng=2  as=5.5
 * gate tunnelling current reaches a few nA at fast_hot in test mode, and the
 * follower sinks it instead of the one 8 nA reference unit. The follower also
 * lifts the reference drains by its VSG, so they stay saturated at fast_hot.
-* The gate line holds 11,200 um2 of gate and the follower carries one unit of
+* The gate line holds 11,200 um2 of gate and the follower carries two units of
 * current, so without xcomp1 and xcomp2 the loop rings near 1 to 2 kHz. With
 * 16 pF the phase margin is 65 degrees or more with 1 pF or 10 pF on IPTAT, in
 * both modes (bias_loop bench). 5 pF gave 50 degrees in test mode with 1 pF.
@@ -84,7 +84,7 @@ xcomp2   IPTAT        gate   cap_cmim w=74u l=74u                $ 74 um sides k
 * ------------------------------------------------------------------------------
 * An NMOS switch is used so that, when off, its gate is 0.2 V or more below
 * both terminals and it leaks nothing into IPTAT.
-xswitch  ref_switched tm_inv IPTAT VSS sg13_lv_nmos w=0.5u l=1u  $ off, 0.6 pA tunnelling into IPTAT at fast_hot, on, 1.5 mV drop
+xswitch  ref_switched tm_inv IPTAT VSS sg13_lv_nmos w=0.5u l=1u  $ off, 0.6 pA tunnelling into IPTAT at fast_hot, on, 1.7 mV drop
 xinv_p   tm_inv       TM     VDD   VDD sg13_lv_pmos w=0.5u l=2u  $ long and narrow, little leakage
 xinv_n   tm_inv       TM     VSS   VSS sg13_lv_nmos w=0.5u l=2u  $ long and narrow, little leakage
 .ends golif_bias
