@@ -70,7 +70,7 @@ The bias_mirror bench held the tails at 0.65 V, while the OTA's tail sits near 0
 
 ## 17 Test-mode ratio at fast_hot
 
-With the units of entry 15 the test-mode ratio error at fast_hot is -3.9% on the schematic and -3.1% on the extracted array, against 2% (bias_mirror, tails at 0.45 V), and -2.6% with the tails at 0.65 V. Typ and slow_cold stay within 0.7%. The tails' drains sit 0.7 to 0.8 V below the gate line, the reference drains only 0.2 to 0.3 V, so the gate-drain tunnelling and the drain-voltage dependence of the wide units add to every output in normal mode and to a sixteenth as much in test mode. A one-device DC sweep at fast_hot gave 11 pA of gate current a unit at V_D = 0.5 V, against 0.57 nA of drain current. Both terms grow with W, and W can't fall below 8.1 um while W/L stays at 0.44 or more and the unit at 150 um2. Lowering IPTAT by another 40 mV, which brings the reference drains closer to the tails, moved the error by 0.1% or less. This is not fixed. A cascode on every output, which would hold the unit drains near the reference drains, is the candidate, and it has to fit the 150 mV tail headroom at slow_cold.
+With the units of entry 15 the test-mode ratio error at fast_hot is -3.9% on the schematic and -3.1% on the extracted array, against 2% (bias_mirror, tails at 0.45 V). It was -2.6% on the schematic with the tails at 0.65 V and one pull-up unit. Typ and slow_cold stay within 0.7%. The tails' drains sit 0.7 to 0.8 V below the gate line, the reference drains only 0.2 to 0.3 V, so the gate-drain tunnelling and the drain-voltage dependence of the wide units add to every output in normal mode, and relatively a sixteenth as much in test mode. A one-device DC sweep at fast_hot gave 11 pA of gate current a unit at V_D = 0.5 V, against 0.57 nA of drain current. With the gate current switched off in a copy of the kit's model parameters (swigate = 0), the schematic's error at fast_hot fell from -3.9% to -1.5%, and switching off GIDL changed nothing, so tunnelling is the larger part and the drain-voltage dependence the rest. The tunnelling grows with W, and W can't fall below 8.1 um while W/L stays at 0.44 or more and the unit at 150 um2. Lowering IPTAT by another 40 mV, which brings the reference drains closer to the tails, moved the error by 0.1% or less (tails at 0.65 V). This is not fixed. A cascode on every output, which would hold the unit drains near the reference drains, is the candidate, and it has to fit the 150 mV tail headroom at slow_cold.
 
 ## 18 Bias follower loop margin
 
