@@ -4,11 +4,13 @@
 PYTHON ?= python3
 CONFIG := signoff/golif.toml
 TRACE  ?= tests/cases/tester_step_typ.csv
+GM_NS  ?= 6.73
+FC_HZ  ?= 19.8
 
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS      := 1
 
-.PHONY: setup build gmid cases fit typ tester test signoff layout model sweeps clean
+.PHONY: setup build gmid cases caps fit typ tester test signoff layout model sweeps clean
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -21,6 +23,9 @@ gmid:
 cases:
 	$(PYTHON) -m golif.ecg --out tests/cases
 	$(PYTHON) -m golif.tester_cases --out tests/cases
+
+caps:
+	$(PYTHON) -m golif.caps --gm-ns $(GM_NS) --fc-hz $(FC_HZ) --write netlist/golif_filter.spice
 
 fit:
 	$(PYTHON) -m golif.fit --out $(or $(OUT),golif/coefficients.json)
