@@ -4,10 +4,12 @@
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from golif import wavelet
 
@@ -21,18 +23,40 @@ SEARCH_BAND = (0.3, 3.0)
 PASS_LOW_HZ = 17.71
 PASS_HIGH_HZ = 22.08
 LEAST_ROWS = 200
-SHAPE_LIMIT_PCT = 50.0
-TAIL_SHARE = 0.01
-SMOOTHING_S = 25e-6
+SLOWEST_STEP_S = 50e-6 * 1.005
+SHAPE_LIMIT_PCT = 25.0
+UNCERTAINTY_LIMIT_PCT = 0.75
+PEAK_SPREAD_LIMIT = 2e-3
+SETTLED_ENERGY = 1e-5
+BASELINE_ORDER = 2
+LEAST_SNR = 3.0
+PEAK_SIGMAS = 3.0
 COEFFICIENTS = Path(__file__).with_name("coefficients.json")
 
 EXIT_PASS, EXIT_FAIL, EXIT_UNREADABLE = 0, 1, 2
+
+CAPTURE = """\
+The capture is VOUT of the filter in Marr mode with TM = 1 after a 10 mV step
+on VIN, as a CSV of time (s) and VOUT (V). One header line, and '#' lines above
+it, are allowed. The tester is specified for a capture sampled at 20 kHz or
+faster for 20 ms after the step, with up to 200 uV rms of noise, 12-bit
+quantisation over 1.2 V and up to 1 mV of baseline drift. On a quiet capture
+the figure is the spectral peak itself. At those limits the rms error of the
+prediction stays within 0.5% (one sigma of 0.3 to 0.4% at 20 kHz, printed as
+fit_sigma_pct), and it falls with less noise or a faster sample rate.
+
+Exit status: 0 for PASS (17.71 to 22.08 Hz), 1 for a readable part outside
+that window, 2 for a trace that can't be read (garbled, too short, sampled
+too slowly, too noisy, inverted or of another shape)."""
 
 
 class Unreadable(Exception):
     """The trace can't give a centre frequency."""
 
 
+# ------------------------------------------------------------------------------
+# capture file
+# ------------------------------------------------------------------------------
 def read_trace(path):
     """Two columns, time in s and VOUT in V; '#' lines and one header line are skipped."""
     try:
@@ -40,17 +64,19 @@ def read_trace(path):
     except (OSError, UnicodeDecodeError) as error:
         raise Unreadable(f"can't read {path}: {error}") from None
     times, values = [], []
+    header = False
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         if not line or line.startswith("#"):
             continue
-        fields = line.replace(",", " ").split()
+        fields = [field for field in re.split(r"[,;\s]+", line) if field]
         try:
             if len(fields) != 2:
                 raise ValueError
             time, value = float(fields[0]), float(fields[1])
         except ValueError:
-            if not times and number == 1 and not any(character.isdigit() for character in line):
+            if not times and not header and re.search(r"[A-Za-z]", line) and not re.search(r"\d[.,]\d", line):
+                header = True
                 continue
             raise Unreadable(f"line {number} is not two numbers: {line[:60]!r}") from None
         times.append(time)
@@ -63,96 +89,288 @@ def read_trace(path):
         raise Unreadable(str(error)) from None
 
 
-def nominal():
-    """The fitted base at a = 1: its Marr f_c and a function for its Marr impulse response."""
-    base = json.loads(COEFFICIENTS.read_text())
-    coefficients = np.array(base["coefficients"])
-    den = wavelet.denominator(coefficients)
-    num = wavelet.numerator("marr", coefficients)
-    return base["fc_normalised"], lambda time: wavelet.impulse(num, den, time)
+def even(time, vout):
+    """The trace on an even grid at its median step, refused if sampled slower than 20 kHz."""
+    step = float(np.median(np.diff(time)))
+    if step > SLOWEST_STEP_S:
+        raise Unreadable(f"the trace is sampled at {1e-3 / step:.1f} kHz, slower than 20 kHz")
+    if np.max(np.diff(time)) > 4.0 * step:
+        raise Unreadable("the trace has a gap of more than four sample steps")
+    if np.allclose(np.diff(time), step, rtol=1e-3, atol=0.0):
+        return time, vout
+    grid = time[0] + step * np.arange(int(math.floor((time[-1] - time[0]) / step + 1e-9)) + 1)
+    return grid, np.interp(grid, time, vout)
 
 
-def spectral_peak(time, response, low_hz, high_hz, points=400):
-    frequency = np.geomspace(low_hz, high_hz, points)
+# ------------------------------------------------------------------------------
+# nominal shape
+# ------------------------------------------------------------------------------
+class Shape:
+    """The fitted base's Marr step response at a = 1, peak magnitude 1."""
+
+    def __init__(self, coefficients_path=COEFFICIENTS):
+        base = json.loads(Path(coefficients_path).read_text())
+        coefficients = np.array(base["coefficients"], dtype=float)
+        self.fc_unit = float(base["fc_normalised"])
+        self.numerator = np.array([-coefficients[2], 0.0])
+        self.denominator = wavelet.denominator(coefficients)
+        grid = np.linspace(0.0, 60.0 / self.fc_unit, 60001)
+        values = wavelet.impulse(self.numerator, self.denominator, grid)
+        self.gain = float(np.max(np.abs(values)))
+        energy = np.cumsum(values ** 2)
+        self.length = float(grid[np.searchsorted(energy, (1.0 - SETTLED_ENERGY) * energy[-1])])
+        keep = grid <= 1.5 * self.length
+        self.grid, self.table = grid[keep], values[keep] / self.gain
+
+    def __call__(self, unit_time):
+        """Step response at unit time; zero before the step and past the table."""
+        return np.interp(unit_time, self.grid, self.table, left=0.0, right=0.0)
+
+    def exact(self, unit_time):
+        unit_time = np.asarray(unit_time, dtype=float)
+        values = wavelet.impulse(self.numerator, self.denominator, np.clip(unit_time, 0.0, None)) / self.gain
+        return values * (unit_time >= 0.0)
+
+
+_SHAPES = {}
+
+
+def nominal_shape():
+    key = (str(COEFFICIENTS), COEFFICIENTS.stat().st_mtime_ns)
+    if key not in _SHAPES:
+        _SHAPES.clear()
+        _SHAPES[key] = Shape(COEFFICIENTS)
+    return _SHAPES[key]
+
+
+# ------------------------------------------------------------------------------
+# fit of the nominal shape
+# ------------------------------------------------------------------------------
+def baseline_columns(time, order=None):
+    middle, half = (time[0] + time[-1]) / 2.0, (time[-1] - time[0]) / 2.0
+    return np.vander((time - middle) / half, (BASELINE_ORDER if order is None else order) + 1, increasing=True)
+
+
+def solve(time, vout, template):
+    """Least squares of vout on the template and a polynomial baseline: (coefficients, residual)."""
+    columns = np.column_stack([template, baseline_columns(time)])
+    coefficients, *_ = np.linalg.lstsq(columns, vout, rcond=None)
+    return coefficients, vout - columns @ coefficients
+
+
+def coarse(time, vout, shape, scales):
+    """Best scale and delay on a grid, with the baseline projected out."""
     step = time[1] - time[0]
-    spectrum = np.abs(np.exp(-2j * math.pi * np.outer(frequency, time)) @ response) * step
-    index = int(np.argmax(spectrum))
+    factor = max(1, int(25e-6 / step))
+    count = len(time) // factor
+    time_c = time[:count * factor].reshape(count, factor).mean(axis=1)
+    vout_c = vout[:count * factor].reshape(count, factor).mean(axis=1)
+    basis, _ = np.linalg.qr(baseline_columns(time_c))
+    data = vout_c - basis @ (basis.T @ vout_c)
+    best = (-1.0, None, None)
+    for scale in scales:
+        delays = np.arange(time_c[0] - 0.5 * scale, time_c[-1] - 2.0 * scale, scale / 6.0)
+        if len(delays) == 0:
+            continue
+        templates = shape((time_c[None, :] - delays[:, None]) / scale)
+        templates -= (templates @ basis) @ basis.T
+        norms = np.einsum("ij,ij->i", templates, templates)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            explained = np.where(norms > 0, (templates @ data) ** 2 / norms, 0.0)
+        index = int(np.argmax(explained))
+        if explained[index] > best[0]:
+            best = (explained[index], scale, delays[index])
+    if best[1] is None:
+        raise Unreadable("the trace is too short for the slowest part in the search band")
+    return best[1], best[2]
+
+
+def fit(time, vout, shape, band_hz):
+    """Scale (s), delay (s), amplitude, baseline and residual of the nominal shape fitted to the trace."""
+    scales = shape.fc_unit / np.geomspace(band_hz[1], band_hz[0], 60)
+    scale, delay = coarse(time, vout, shape, scales)
+
+    def residual(parameters):
+        return solve(time, vout, shape.exact((time - parameters[1]) / math.exp(parameters[0])))[1]
+
+    found = optimize.least_squares(residual, [math.log(scale), delay], x_scale=[0.01, 0.01 * scale],
+                                   method="lm", xtol=1e-12, ftol=1e-12, max_nfev=400)
+    scale, delay = math.exp(found.x[0]), float(found.x[1])
+    template = shape.exact((time - delay) / scale)
+    coefficients, rest = solve(time, vout, template)
+    return scale, delay, coefficients, template, rest
+
+
+def noise_rms(vout, residual):
+    """White-noise rms from the second difference of the fit residual, and at least the quantisation's."""
+    white = math.sqrt(float(np.mean(np.diff(residual, 2) ** 2)) / 6.0)
+    steps = np.abs(np.diff(vout))
+    steps = steps[steps > 1e-7 * np.abs(vout).max()]
+    levels = len(np.unique(vout))
+    quantum = float(steps.min()) if len(steps) and levels < len(vout) / 4 else 0.0
+    return max(white, quantum / math.sqrt(12.0))
+
+
+def scale_uncertainty(time, template, delay, coefficients, noise):
+    """One sigma of ln(scale) from white noise, by the Fisher information of the fit."""
+    slope = np.gradient(template, time)
+    columns = np.column_stack([-coefficients[0] * (time - delay) * slope, coefficients[0] * slope, template,
+                               baseline_columns(time)])
+    information = columns.T @ columns
+    try:
+        covariance = np.linalg.inv(information) * noise ** 2
+    except np.linalg.LinAlgError:
+        return math.inf
+    return math.sqrt(max(covariance[0, 0], 0.0))
+
+
+# ------------------------------------------------------------------------------
+# spectral peak of the derivative
+# ------------------------------------------------------------------------------
+def derivative_spectrum(time, pulse, frequency):
+    """|j 2 pi f Y(f)|^2 of a pulse that starts and ends at zero, and the map from samples to Y."""
+    step = time[1] - time[0]
+    kernel = np.exp(-2j * math.pi * np.outer(frequency, time)) * step * (2j * math.pi * frequency[:, None])
+    spectrum = kernel @ pulse
+    return np.abs(spectrum) ** 2, spectrum, kernel
+
+
+def window_taper(time, start, stop):
+    """One from start to stop, with raised-cosine edges out to both ends of the span."""
+    taper = np.ones_like(time)
+    rise, fall = time < start, time > stop
+    if time[0] < start:
+        taper[rise] = 0.5 - 0.5 * np.cos(np.pi * (time[rise] - time[0]) / (start - time[0]))
+    if time[-1] > stop:
+        taper[fall] = 0.5 + 0.5 * np.cos(np.pi * (time[fall] - stop) / (time[-1] - stop))
+    return taper
+
+
+def spectral_peak(time, pulse, low_hz, high_hz, points=200):
+    """Frequency of the largest |derivative spectrum| between two bounds, by zooming on a log grid."""
+    frequency = np.geomspace(low_hz, high_hz, points)
+    power = derivative_spectrum(time, pulse, frequency)[0]
+    index = int(np.argmax(power))
     if index in (0, points - 1):
         raise Unreadable("the spectral peak lies at the edge of the search range")
     low, high = math.log(frequency[index - 1]), math.log(frequency[index + 1])
-    while high - low > 1e-7:
-        logs = np.linspace(low, high, 17)
-        values = np.abs(np.exp(-2j * math.pi * np.outer(np.exp(logs), time)) @ response)
-        index = int(np.argmax(values))
-        low, high = logs[max(index - 1, 0)], logs[min(index + 1, 16)]
+    while high - low > 1e-8:
+        logs = np.linspace(low, high, 9)
+        power = derivative_spectrum(time, pulse, np.exp(logs))[0]
+        index = int(np.argmax(power))
+        low, high = logs[max(index - 1, 0)], logs[min(index + 1, 8)]
     return math.exp((low + high) / 2.0)
 
 
-def shape_error(time, response, fc_hz):
-    """Normalised error against the nominal Marr response at the measured scale, with free gain and delay."""
-    fc_unit, shape = nominal()
-    scale = fc_unit / fc_hz
-    best = None
-    centre = time[int(np.argmax(np.abs(response)))]
-    for delay in np.linspace(-12.0, 0.0, 241) * scale + centre:
-        ideal = shape(np.clip((time - delay) / scale, 0.0, None)) * (time >= delay)
-        norm = np.linalg.norm(ideal)
-        if norm == 0:
-            continue
-        error = 100.0 * np.linalg.norm(response / np.linalg.norm(response) - ideal / norm)
-        best = error if best is None else min(best, error)
-    return best
+def peak_uncertainty(time, pulse, peak_hz, noise):
+    """One sigma of the spectral peak from white noise, by linearising the peak condition."""
+    delta = 1e-3 * peak_hz
+    frequency = np.array([peak_hz - delta, peak_hz, peak_hz + delta])
+    power, spectrum, kernel = derivative_spectrum(time, pulse, frequency)
+    curvature = (power[2] - 2.0 * power[1] + power[0]) / delta ** 2
+    if curvature >= 0:
+        return math.inf
+    gradient = 2.0 * np.real(np.conj(spectrum)[:, None] * kernel)
+    slope = (gradient[2] - gradient[0]) / (2.0 * delta)
+    return noise * float(np.linalg.norm(slope)) / -curvature
 
 
-def smoothed(time, vout):
-    """Gaussian smoothing ahead of the derivative, so that capture noise does not swamp it."""
-    step = time[1] - time[0]
-    half = int(4.0 * SMOOTHING_S / step)
-    if half < 1:
-        return vout
-    kernel = np.exp(-(np.arange(-half, half + 1) * step / SMOOTHING_S) ** 2 / 2.0)
-    padded = np.concatenate([np.full(half, vout[0]), vout, np.full(half, vout[-1])])
-    return np.convolve(padded, kernel / kernel.sum(), mode="valid")
-
-
+# ------------------------------------------------------------------------------
+# measurement
+# ------------------------------------------------------------------------------
 def measure(time, vout):
-    """Test-mode Marr centre frequency from a step response. Returns (fc_test_hz, shape_error_pct)."""
-    time, vout = wavelet.uniform(time, vout, 4096)
-    derivative = np.gradient(smoothed(time, vout), time)
-    energy = np.cumsum(derivative ** 2)
-    if energy[-1] == 0:
+    """Test-mode Marr centre frequency from a step response, with the figures behind it."""
+    time, vout = even(time, vout)
+    if not np.ptp(vout) > 0:
         raise Unreadable("the trace holds no step")
-    start = np.searchsorted(energy, 1e-4 * energy[-1])
-    tail = 1.0 - energy[int(0.9 * (len(time) - 1))] / energy[-1]
-    if tail > TAIL_SHARE:
-        raise Unreadable(f"the response has not settled at the end of the trace ({100 * tail:.1f}% of its energy in the last tenth); the trace is too short")
-    if time[-1] - time[start] < 8.0 * 0.2251 / (SEARCH_BAND[0] * RATIO * NOMINAL_HZ):
-        raise Unreadable("the trace after the step is too short for the slowest part in the search band")
+    shape = nominal_shape()
     band = [factor * RATIO * NOMINAL_HZ for factor in SEARCH_BAND]
-    fc_test = spectral_peak(time, derivative, *band)
-    error = shape_error(time, derivative, fc_test)
-    if error > SHAPE_LIMIT_PCT:
-        polarity = "inverted" if shape_error(time, -derivative, fc_test) < SHAPE_LIMIT_PCT else "not a Marr step response"
-        raise Unreadable(f"the trace is {polarity} (shape error {error:.0f}%)")
-    return fc_test, error
+    scale, delay, coefficients, template, residual = fit(time, vout, shape, band)
+    fc_fit = shape.fc_unit / scale
+    pulse = coefficients[0] * template
+    noise = noise_rms(vout, residual)
+
+    # a response well above the noise, inside the search band and the record
+    end = delay + shape.length * scale
+    window = (time >= delay) & (time <= end)
+    _, flat = solve(time, vout, np.zeros_like(time))
+    if np.linalg.norm(flat[window]) < LEAST_SNR * noise * math.sqrt(np.count_nonzero(window)):
+        raise Unreadable("the trace holds no step response above its noise")
+    if not band[0] < fc_fit < band[1]:
+        raise Unreadable(f"the response's time scale lies outside the search range ({fc_fit:.0f} Hz)")
+    if end > time[-1]:
+        raise Unreadable(f"the response has not settled at the end of the trace ({1e3 * (end - time[-1]):.2f} ms "
+                         "short); the trace is too short")
+    if delay + 0.5 * shape.length * scale < time[0]:
+        raise Unreadable("the trace starts after most of the response")
+
+    # shape and polarity, with the noise's own share taken out
+    excess = max(float(np.sum(residual[window] ** 2)) - np.count_nonzero(window) * noise ** 2, 0.0)
+    error = 100.0 * math.sqrt(excess) / float(np.linalg.norm(pulse[window]))
+    if coefficients[0] < 0 and error <= SHAPE_LIMIT_PCT:
+        raise Unreadable(f"the trace is inverted (shape error {error:.0f}% with its sign reversed)")
+    if error > SHAPE_LIMIT_PCT or coefficients[0] <= 0:
+        raise Unreadable(f"the trace is not a Marr step response (shape error {error:.0f}%)")
+
+    uncertainty = 100.0 * scale_uncertainty(time, template, delay, coefficients, noise)
+    if uncertainty > UNCERTAINTY_LIMIT_PCT:
+        raise Unreadable(f"the trace is too noisy ({1e6 * noise:.0f} uV rms, time-scale sigma {uncertainty:.2f}%)")
+
+    # Spectral peak of the derivative from just ahead of the response to the end
+    # of the record. The window tapers outside the response, so that drift left
+    # at its edges adds no step to the derivative. The same window on the fitted
+    # shape gives the window's own bias (the response rings on past its main
+    # lobes), which is taken out.
+    span = time >= delay - 0.1 * shape.length * scale
+    taper = window_taper(time[span], delay, end)
+    measured = (vout[span] - baseline_columns(time)[span] @ coefficients[1:]) * taper
+    fc_window = spectral_peak(time[span], pulse[span] * taper, fc_fit / 1.6, fc_fit * 1.6)
+    try:
+        fc_peak = spectral_peak(time[span], measured, fc_fit / 1.6, fc_fit * 1.6) * fc_fit / fc_window
+        spread = peak_uncertainty(time[span], measured, fc_peak, noise)
+    except Unreadable:
+        fc_peak, spread = math.nan, math.inf
+
+    # The measured peak is the figure on a quiet capture. Noise moves the raw peak
+    # far more than the fit and with long tails, so on a noisy capture the fitted
+    # peak stands, and in between the raw peak counts by how far it stands above
+    # its own noise.
+    difference = fc_peak - fc_fit
+    weight = 0.0
+    if spread < PEAK_SPREAD_LIMIT * fc_fit:
+        weight = 1.0 if difference == 0 else max(0.0, 1.0 - (PEAK_SIGMAS * spread / difference) ** 2)
+    fc_test = fc_fit + weight * difference
+    return {"fc_test_hz": fc_test, "fc_peak_hz": fc_peak, "fc_fit_hz": fc_fit, "shape_error_pct": error,
+            "noise_uv": 1e6 * noise, "amplitude_mv": 1e3 * coefficients[0], "peak_weight": weight,
+            "scale_sigma_pct": uncertainty}
 
 
 def predict(path):
     """Returns (exit status, lines to print, predicted fc or None)."""
     try:
         time, vout = read_trace(path)
-        fc_test, error = measure(time, vout)
+        figures = measure(time, vout)
     except Unreadable as error:
         return EXIT_UNREADABLE, [f"UNREADABLE: {error}"], None
-    predicted = fc_test / RATIO
-    lines = [f"test_fc_hz = {fc_test:.4f}", f"shape_error_pct = {error:.2f}", f"predicted_fc_hz = {predicted:.4f}"]
+    predicted = figures["fc_test_hz"] / RATIO
+    lines = [f"test_fc_hz = {figures['fc_test_hz']:.4f}",
+             f"peak_fc_hz = {figures['fc_peak_hz']:.4f}",
+             f"fit_fc_hz = {figures['fc_fit_hz']:.4f}",
+             f"peak_weight = {figures['peak_weight']:.3f}",
+             f"fit_sigma_pct = {figures['scale_sigma_pct']:.3f}",
+             f"shape_error_pct = {figures['shape_error_pct']:.2f}",
+             f"noise_uv = {figures['noise_uv']:.1f}",
+             f"step_response_mv = {figures['amplitude_mv']:.3f}",
+             f"predicted_fc_hz = {predicted:.4f}"]
     if PASS_LOW_HZ <= predicted <= PASS_HIGH_HZ:
         return EXIT_PASS, lines + ["PASS"], predicted
     return EXIT_FAIL, lines + [f"FAIL: predicted {predicted:.2f} Hz is outside {PASS_LOW_HZ} to {PASS_HIGH_HZ} Hz"], predicted
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="predict the Golif centre frequency from a test-mode step")
+    parser = argparse.ArgumentParser(description="Predict the Golif normal-mode centre frequency from a test-mode "
+                                                 "step response.", epilog=CAPTURE,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("trace", help="CSV of time (s) and VOUT (V)")
     arguments = parser.parse_args(argv)
     status, lines, _ = predict(arguments.trace)

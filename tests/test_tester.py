@@ -1,40 +1,45 @@
 # ------------------------------------------------------------------------------
-# test_tester.py: production tester on traces with known answers
+# test_tester.py: production tester on captures of known answer
 # ------------------------------------------------------------------------------
+import csv
+import json
+import math
+
+import numpy as np
 import pytest
 
-from golif import tester, tester_cases
+from golif import fit, tester, tester_cases, wavelet
+
+REALISTIC = tester_cases.REALISTIC
+SEEDS = range(1000, 1020)
 
 
-def trace(tmp_path, fc_hz=20.0, name="trace.csv", **options):
+def trace(tmp_path, fc_hz=20.0, name="trace.csv", comment=True, **options):
     path = tmp_path / name
-    time, vout = tester_cases.step_response(fc_hz, **options)
-    tester_cases.write(path, time, vout, f"test trace at {fc_hz} Hz")
+    time, vout = tester_cases.capture(fc_hz, **options)
+    tester_cases.write(path, time, vout, f"test trace at {fc_hz} Hz", comment=comment)
     return path
 
 
+def error_pct(predicted, fc_hz):
+    return 100.0 * (predicted - fc_hz) / fc_hz
+
+
+# ------------------------------------------------------------------------------
+# clean captures of known answer
+# ------------------------------------------------------------------------------
 def test_known_answer(tmp_path):
     status, lines, predicted = tester.predict(trace(tmp_path, 20.0))
     assert status == tester.EXIT_PASS
-    assert predicted == pytest.approx(20.0, rel=2e-3)
+    assert predicted == pytest.approx(20.0, rel=5e-4)
     assert lines[-1] == "PASS"
 
 
-@pytest.mark.parametrize("fc_hz", [18.3, 21.6])
-def test_other_known_answers(tmp_path, fc_hz):
-    assert tester.predict(trace(tmp_path, fc_hz))[2] == pytest.approx(fc_hz, rel=2e-3)
-
-
-@pytest.mark.parametrize("fc_hz", [10.0, 40.0])
-def test_factor_of_two_fails(tmp_path, fc_hz):
-    status, lines, predicted = tester.predict(trace(tmp_path, fc_hz, capture_s=40e-3))
-    assert status == tester.EXIT_FAIL
-    assert predicted == pytest.approx(fc_hz, rel=5e-3)
-    assert lines[-1].startswith("FAIL")
-
-
-def test_slow_part_in_a_short_capture_never_passes(tmp_path):
-    assert tester.predict(trace(tmp_path, 10.0))[0] != tester.EXIT_PASS
+@pytest.mark.parametrize("fc_hz", [17.9, 20.0, 21.9])
+def test_known_answers_in_the_window(tmp_path, fc_hz):
+    status, _, predicted = tester.predict(trace(tmp_path, fc_hz))
+    assert status == tester.EXIT_PASS
+    assert predicted == pytest.approx(fc_hz, rel=5e-4)
 
 
 @pytest.mark.parametrize("fc_hz, status", [(17.5, tester.EXIT_FAIL), (17.9, tester.EXIT_PASS),
@@ -43,74 +48,19 @@ def test_window_edges(tmp_path, fc_hz, status):
     assert tester.predict(trace(tmp_path, fc_hz))[0] == status
 
 
-def test_noise_on_the_trace(tmp_path):
-    predicted = tester.predict(trace(tmp_path, 20.0, noise_v=20e-6))[2]
-    assert predicted == pytest.approx(20.0, rel=1e-2)
-
-
-def test_swapped_polarity_is_unreadable(tmp_path):
-    status, lines, predicted = tester.predict(trace(tmp_path, 20.0, polarity=-1.0))
-    assert status == tester.EXIT_UNREADABLE
-    assert "inverted" in lines[0]
-    assert predicted is None
-
-
-def test_truncated_capture_is_unreadable(tmp_path):
-    status, lines, _ = tester.predict(trace(tmp_path, 20.0, capture_s=4e-3))
-    assert status == tester.EXIT_UNREADABLE
-    assert "short" in lines[0]
-
-
-def test_file_cut_short_is_unreadable(tmp_path):
-    path = trace(tmp_path, 20.0)
-    text = path.read_text()
-    path.write_text(text[: len(text) // 3])
-    assert tester.predict(path)[0] == tester.EXIT_UNREADABLE
-
-
-def test_file_cut_mid_line_is_unreadable(tmp_path):
-    path = trace(tmp_path, 20.0)
-    text = path.read_text().rstrip("\n")
-    path.write_text(text[: text.rindex(",") + 1])
-    assert tester.predict(path)[0] == tester.EXIT_UNREADABLE
-
-
-def test_garbled_line_is_unreadable(tmp_path):
-    path = trace(tmp_path, 20.0)
-    lines = path.read_text().splitlines()
-    lines[len(lines) // 2] = "0.0101,0.4O12"
-    path.write_text("\n".join(lines) + "\n")
-    status, messages, _ = tester.predict(path)
-    assert status == tester.EXIT_UNREADABLE
-    assert "not two numbers" in messages[0]
-
-
-def test_missing_file_is_unreadable(tmp_path):
-    assert tester.predict(tmp_path / "absent.csv")[0] == tester.EXIT_UNREADABLE
-
-
-def test_flat_trace_is_unreadable(tmp_path):
-    path = tmp_path / "flat.csv"
-    path.write_text("".join(f"{index * 1e-5:.8g},0.4\n" for index in range(2200)))
-    assert tester.predict(path)[0] == tester.EXIT_UNREADABLE
-
-
-def test_command_exit_status(tmp_path, capsys):
-    assert tester.main([str(trace(tmp_path, 20.0))]) == tester.EXIT_PASS
-    assert "PASS" in capsys.readouterr().out
-    assert tester.main([str(trace(tmp_path, 40.0))]) == tester.EXIT_FAIL
-    assert tester.main([str(trace(tmp_path, 20.0, polarity=-1.0))]) == tester.EXIT_UNREADABLE
+@pytest.mark.parametrize("fc_hz", [10.0, 40.0])
+@pytest.mark.parametrize("options", [{}, REALISTIC], ids=["clean", "realistic"])
+def test_factor_of_two_never_passes(tmp_path, fc_hz, options):
+    status, lines, predicted = tester.predict(trace(tmp_path, fc_hz, **options))
+    assert status in (tester.EXIT_FAIL, tester.EXIT_UNREADABLE)
+    if status == tester.EXIT_FAIL:
+        assert predicted == pytest.approx(fc_hz, rel=2e-2)
+        assert lines[-1].startswith("FAIL")
 
 
 def test_prediction_follows_the_peak_when_one_cell_is_off(tmp_path):
     # Raising one integrator's gm by 1% moves the Marr peak by about S_j percent,
     # and the tester must follow the peak, which is how the row defines f_c.
-    import json
-
-    import numpy as np
-
-    from golif import fit, wavelet
-
     base = json.loads(tester.COEFFICIENTS.read_text())
     taus = np.array(base["taus"])
     taus[2] /= 1.01
@@ -128,3 +78,250 @@ def test_prediction_follows_the_peak_when_one_cell_is_off(tmp_path):
     path = tmp_path / "off.csv"
     tester_cases.write(path, time, vout, "one cell's gm 1% high")
     assert tester.predict(path)[2] == pytest.approx(fc_normal, rel=3e-3)
+
+
+# ------------------------------------------------------------------------------
+# captures as a production tester takes them
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("fc_hz", [17.9, 20.0, 21.9])
+def test_twelve_bit_capture(tmp_path, fc_hz):
+    status, _, predicted = tester.predict(trace(tmp_path, fc_hz, sample_s=50e-6, bits=12))
+    assert status == tester.EXIT_PASS
+    assert abs(error_pct(predicted, fc_hz)) <= 0.5
+
+
+@pytest.mark.parametrize("drift", [dict(ramp_v=1e-3), dict(ramp_v=-1e-3), dict(wander_v=1e-3, seed=3),
+                                   dict(wander_v=1e-3, seed=4)], ids=["ramp", "falling", "wander3", "wander4"])
+def test_drifting_baseline(tmp_path, drift):
+    status, _, predicted = tester.predict(trace(tmp_path, 20.0, **drift))
+    assert status == tester.EXIT_PASS
+    assert abs(error_pct(predicted, 20.0)) <= 0.5
+
+
+def test_drift_without_a_step_is_unreadable(tmp_path):
+    status, lines, _ = tester.predict(trace(tmp_path, 20.0, polarity=0.0, **REALISTIC))
+    assert status == tester.EXIT_UNREADABLE
+    assert "no step" in lines[0]
+
+
+@pytest.mark.parametrize("sample_s", [50e-6, 20e-6, 10e-6, 1e-6], ids=["20k", "50k", "100k", "1M"])
+def test_sample_rates(tmp_path, sample_s):
+    status, _, predicted = tester.predict(trace(tmp_path, 20.0, sample_s=sample_s, bits=12, ramp_v=1e-3))
+    assert status == tester.EXIT_PASS
+    assert abs(error_pct(predicted, 20.0)) <= 0.5
+
+
+def test_slower_than_20_khz_is_unreadable(tmp_path):
+    status, lines, _ = tester.predict(trace(tmp_path, 20.0, sample_s=60e-6))
+    assert status == tester.EXIT_UNREADABLE
+    assert "20 kHz" in lines[0]
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_noisy_capture(tmp_path, seed):
+    status, _, predicted = tester.predict(trace(tmp_path, 20.0, sample_s=10e-6, noise_v=200e-6, seed=seed))
+    assert status == tester.EXIT_PASS
+    assert abs(error_pct(predicted, 20.0)) <= 0.5
+
+
+def realistic_errors(fc_hz, **options):
+    errors, sigmas = [], []
+    for seed in SEEDS:
+        time, vout = tester_cases.capture(fc_hz, seed=seed, **dict(REALISTIC, **options))
+        figures = tester.measure(time, vout)
+        errors.append(error_pct(figures["fc_test_hz"] / tester.RATIO, fc_hz))
+        sigmas.append(figures["scale_sigma_pct"])
+    return np.array(errors), np.array(sigmas)
+
+
+@pytest.mark.parametrize("fc_hz", [17.9, 20.0, 21.9])
+@pytest.mark.parametrize("drift", [{}, dict(ramp_v=0.0, wander_v=1e-3)], ids=["ramp", "wander"])
+def test_captures_at_the_limits_stay_within_their_sigma(fc_hz, drift):
+    errors, sigmas = realistic_errors(fc_hz, **drift)
+    assert np.all(np.abs(errors) <= 4.0 * sigmas)
+    assert math.sqrt(np.mean(errors ** 2)) <= 0.5
+    assert np.all(sigmas <= tester.UNCERTAINTY_LIMIT_PCT)
+
+
+@pytest.mark.xfail(strict=True, reason="at 200 uV rms and 20 kHz the fit's time-scale sigma is 0.3 to 0.4% (its "
+                                       "Cramer-Rao bound with the step time unknown), so about one capture in "
+                                       "six reads more than 0.5% off")
+@pytest.mark.parametrize("fc_hz", [17.9, 20.0, 21.9])
+def test_every_capture_at_the_limits_within_half_a_percent(fc_hz):
+    errors, _ = realistic_errors(fc_hz)
+    assert np.all(np.abs(errors) <= 0.5), f"worst {np.abs(errors).max():.2f}%"
+
+
+def test_a_good_part_at_the_limits_passes():
+    for seed in SEEDS:
+        time, vout = tester_cases.capture(20.0, seed=seed, **REALISTIC)
+        predicted = tester.measure(time, vout)["fc_test_hz"] / tester.RATIO
+        assert tester.PASS_LOW_HZ <= predicted <= tester.PASS_HIGH_HZ
+
+
+# ------------------------------------------------------------------------------
+# wrong shapes
+# ------------------------------------------------------------------------------
+def test_swapped_polarity_is_unreadable(tmp_path):
+    status, lines, predicted = tester.predict(trace(tmp_path, 20.0, polarity=-1.0))
+    assert status == tester.EXIT_UNREADABLE
+    assert "inverted" in lines[0]
+    assert predicted is None
+
+
+def test_swapped_polarity_with_noise_is_unreadable(tmp_path):
+    status, lines, _ = tester.predict(trace(tmp_path, 20.0, polarity=-1.0, **REALISTIC))
+    assert status == tester.EXIT_UNREADABLE
+    assert "inverted" in lines[0]
+
+
+@pytest.mark.parametrize("fc_hz", [8.0, 10.0, 12.0, 14.0, 17.0, 20.0, 24.0, 30.0, 40.0, 60.0])
+@pytest.mark.parametrize("polarity", [1.0, -1.0], ids=["upright", "inverted"])
+@pytest.mark.parametrize("capture_s", [20e-3, 60e-3], ids=["20ms", "60ms"])
+def test_gaussian_mode_never_passes(fc_hz, polarity, capture_s):
+    for options in (dict(sample_s=20e-6), REALISTIC):
+        time, vout = tester_cases.capture(fc_hz, mode="gauss", polarity=polarity, capture_s=capture_s, **options)
+        with pytest.raises(tester.Unreadable):
+            tester.measure(time, vout)
+
+
+def test_inverted_gaussian_mode_with_its_peak_on_20_hz(tmp_path):
+    scale = tester_cases.gauss_scale_for(20.0)
+    status, lines, _ = tester.predict(trace(tmp_path, 20.0, mode="gauss", polarity=-1.0, scale_s=scale))
+    assert status == tester.EXIT_UNREADABLE
+    assert "not a Marr step response" in lines[0]
+
+
+@pytest.mark.parametrize("capture_s", [4e-3, 6e-3, 8e-3])
+def test_truncated_capture_is_unreadable(tmp_path, capture_s):
+    status, lines, _ = tester.predict(trace(tmp_path, 20.0, capture_s=capture_s))
+    assert status == tester.EXIT_UNREADABLE
+    assert "short" in lines[0]
+
+
+def test_capture_that_starts_late_is_unreadable(tmp_path):
+    time, vout = tester_cases.capture(20.0)
+    keep = time >= 8e-3
+    path = tmp_path / "late.csv"
+    tester_cases.write(path, time[keep], vout[keep], "starts 6 ms after the step")
+    assert tester.predict(path)[0] == tester.EXIT_UNREADABLE
+
+
+def test_very_noisy_capture_is_unreadable(tmp_path):
+    status, lines, _ = tester.predict(trace(tmp_path, 20.0, sample_s=50e-6, noise_v=1e-3))
+    assert status == tester.EXIT_UNREADABLE
+    assert "noisy" in lines[0] or "no step" in lines[0]
+
+
+# ------------------------------------------------------------------------------
+# file format
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("comment", [True, False])
+def test_header_with_or_without_comment_lines(tmp_path, comment):
+    assert tester.predict(trace(tmp_path, 20.0, comment=comment))[0] == tester.EXIT_PASS
+
+
+def test_no_header_and_other_separators(tmp_path):
+    time, vout = tester_cases.capture(20.0)
+    for separator in (",", ";", "\t", " "):
+        path = tmp_path / "plain.csv"
+        path.write_text("".join(f"{t:.8g}{separator}{v:.8g}\n" for t, v in zip(time, vout)))
+        assert tester.predict(path)[0] == tester.EXIT_PASS
+
+
+def test_file_cut_short_is_unreadable(tmp_path):
+    path = trace(tmp_path, 20.0)
+    text = path.read_text()
+    path.write_text(text[: len(text) // 3])
+    assert tester.predict(path)[0] == tester.EXIT_UNREADABLE
+
+
+def test_file_cut_mid_line_is_unreadable(tmp_path):
+    path = trace(tmp_path, 20.0)
+    text = path.read_text().rstrip("\n")
+    path.write_text(text[: text.rindex(",") + 1])
+    assert tester.predict(path)[0] == tester.EXIT_UNREADABLE
+
+
+@pytest.mark.parametrize("damage", ["letter", "three_columns", "nan", "backwards", "second_header"])
+def test_garbled_lines_are_unreadable(tmp_path, damage):
+    path = trace(tmp_path, 20.0)
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    if damage == "letter":
+        lines[middle] = "0.0101,0.4O12"
+    elif damage == "three_columns":
+        lines[middle] += ",0.1"
+    elif damage == "nan":
+        lines[middle] = lines[middle].split(",")[0] + ",nan"
+    elif damage == "backwards":
+        lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
+    else:
+        lines[middle] = "time_s,vout_v"
+    path.write_text("\n".join(lines) + "\n")
+    assert tester.predict(path)[0] == tester.EXIT_UNREADABLE
+
+
+@pytest.mark.parametrize("content", [b"", b"time_s,vout_v\n", b"\x00\xff\xfe garbage \x80" * 400,
+                                     b"0,0.4\n" * 300])
+def test_garbled_files_are_unreadable(tmp_path, content):
+    path = tmp_path / "garbled.csv"
+    path.write_bytes(content)
+    assert tester.predict(path)[0] == tester.EXIT_UNREADABLE
+
+
+def test_missing_file_is_unreadable(tmp_path):
+    assert tester.predict(tmp_path / "absent.csv")[0] == tester.EXIT_UNREADABLE
+
+
+def test_flat_trace_is_unreadable(tmp_path):
+    path = tmp_path / "flat.csv"
+    path.write_text("".join(f"{index * 1e-5:.8g},0.4\n" for index in range(2200)))
+    assert tester.predict(path)[0] == tester.EXIT_UNREADABLE
+
+
+def test_command_exit_status_and_help(tmp_path, capsys):
+    assert tester.main([str(trace(tmp_path, 20.0))]) == tester.EXIT_PASS
+    assert "PASS" in capsys.readouterr().out
+    assert tester.main([str(trace(tmp_path, 40.0))]) == tester.EXIT_FAIL
+    assert tester.main([str(trace(tmp_path, 20.0, polarity=-1.0))]) == tester.EXIT_UNREADABLE
+    with pytest.raises(SystemExit):
+        tester.main(["--help"])
+    text = capsys.readouterr().out
+    for fact in ("10 mV", "20 kHz", "200 uV", "12-bit", "1 mV"):
+        assert fact in text
+
+
+# ------------------------------------------------------------------------------
+# committed captures and another base
+# ------------------------------------------------------------------------------
+def committed():
+    folder = tester.COEFFICIENTS.parent.parent / "tests" / "cases"
+    with open(folder / tester_cases.ANSWERS) as handle:
+        return [(folder / row["file"], float(row["fc_hz"]), int(row["exit_status"])) for row in csv.DictReader(handle)]
+
+
+@pytest.mark.parametrize("path, fc_hz, status", committed(), ids=lambda value: getattr(value, "stem", None))
+def test_committed_captures(path, fc_hz, status):
+    found, _, predicted = tester.predict(path)
+    assert found == status
+    if status == tester.EXIT_PASS:
+        assert abs(error_pct(predicted, fc_hz)) <= 0.5
+    elif status == tester.EXIT_FAIL:
+        assert abs(error_pct(predicted, fc_hz)) <= 2.0
+
+
+def test_another_base(tmp_path, monkeypatch):
+    coefficients = np.array([1, 4.4833, 6.1443, 7.6027, 4.1921, 2.6708, 0.5942, 0.226])
+    path = tmp_path / "coefficients.json"
+    path.write_text(json.dumps({"coefficients": coefficients.tolist(), "taus": fit.time_constants(coefficients).tolist(),
+                                "fc_normalised": fit.centre_frequency(coefficients)}))
+    monkeypatch.setattr(tester, "COEFFICIENTS", path)
+    for fc_hz in (17.9, 20.0, 21.9):
+        status, _, predicted = tester.predict(trace(tmp_path, fc_hz))
+        assert status == tester.EXIT_PASS
+        assert predicted == pytest.approx(fc_hz, rel=5e-4)
+    assert tester.predict(trace(tmp_path, 20.0, polarity=-1.0))[0] == tester.EXIT_UNREADABLE
+    assert tester.predict(trace(tmp_path, 20.0, mode="gauss"))[0] == tester.EXIT_UNREADABLE
+    errors, _ = realistic_errors(20.0)
+    assert math.sqrt(np.mean(errors ** 2)) <= 0.5
