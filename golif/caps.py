@@ -265,8 +265,11 @@ def main(argv=None):
         print(f"{cell:>4} {tau * 1e3:8.3f} {full:>6} {shown:>10} {capacitance * 1e12:9.3f} {error:9.4f}")
     total = sum(row[5] for row in rows)
     area = sum(row[3] * UNIT_SIDE_UM ** 2 + (row[4] or 0.0) ** 2 for row in rows)
-    print(f"total {total * 1e12:.1f} pF, {area * 1e-6:.4f} mm2 of MIM "
-          f"(the kit recommends {RECOMMENDED_CHIP_UM2 * 1e-6:.4f} mm2 a chip)")
+    others = sum(width * length * 1e12 for path in sorted((ROOT / "netlist").glob("*.spice"))
+                 for name, _, width, length in mim_devices(path) if not re.match(r"xc\d_", name))
+    print(f"integrating arrays {total * 1e12:.1f} pF, {area * 1e-6:.4f} mm2 of MIM; "
+          f"with the other MIM devices in netlist/, {(area + others) * 1e-6:.4f} mm2 "
+          f"(the kit recommends at most {RECOMMENDED_CHIP_UM2 * 1e-6:.4f} mm2 a chip, MIM.gR)")
 
     if arguments.write:
         command = (f"python3 -m golif.caps --gm-ns {arguments.gm_ns:g} --fc-hz {arguments.fc_hz:g}"
