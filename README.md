@@ -53,6 +53,8 @@ Each block is one hand-written SPICE subcircuit in netlist/, sized from gm/ID ta
 | Output buffer | golif_buf.spice | VDD VSS IN OUT TAIL |
 | Filter | golif_filter.spice | VDD VSS VIN VCM IPTAT SEL_G SEL_M TM VOUT |
 
+The integrating capacitors are arrays of 70 um cap_cmim units with at most one partial unit each (`make caps`), because the kit's rule MIM.g allows 5625 um2 a device. They hold 571.7 pF in 0.381 mm2 of MIM (0.389 mm2 with the bias and buffer capacitors), which exceeds the kit's recommended 0.175 mm2 a chip (MIM.gR) because the specification's 2 nA tail floor sets their size.
+
 ## Tools
 
 The project needs these tools on the machine:
@@ -82,6 +84,6 @@ The tests run with `make test`. The other commands are listed in the following t
 | `make signoff` | `signoff run signoff/golif.toml` |
 | `make layout`, `make model`, `make sweeps` | Not built yet |
 
-The tester reads a CSV of time (s) and VOUT (V). It exits 0 for a pass, 1 for a readable part outside 17.71 to 22.08 Hz, and 2 for a trace it can't read (inverted, too short or garbled).
+The tester reads VOUT in Marr mode with TM = 1 after a 10 mV step on VIN, as a CSV of time (s) and VOUT (V) with one header line and any '#' lines above it. It is specified for a capture sampled at 20 kHz or faster for 20 ms after the step, with up to 200 uV rms of noise, 12-bit quantisation over 1.2 V and up to 1 mV of baseline drift. A fit of the nominal Marr step response locates the response, removes the baseline and rejects an inverted, truncated or Gaussian-mode trace. On a quiet capture the test-mode centre frequency is the spectral peak of the derivative, and on a noisy one the fitted time scale stands. At the capture limits the fit's sigma is 0.35 to 0.47% (the bound for any estimator when the step time is unknown), so the rms error of the prediction is 0.41% and about one capture in six reads more than 0.5% off (`python3 -m golif.tester_cases --spread`, 120 synthetic captures that are not committed). On the typical transistor trace the fitted time scale reads 1.2% above the spectral peak (tm_predict bench, typ, schematic), and a noisy capture of a real part carries that difference. The tester exits 0 for a pass, 1 for a readable part outside 17.71 to 22.08 Hz, and 2 for a trace it can't read, each with its reason.
 
 CI runs `.ci/run`, which installs what it uses, builds the tables and cases, reruns the fit, runs the tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending.

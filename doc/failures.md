@@ -59,3 +59,21 @@ To cut simulation time the repeated OTA and mirror units were merged into one de
 ## 14 GA_OUT left floating
 
 With both selects low, and while the supply ramped, nothing held GA_OUT, so g_a drove it toward a rail and the operating point of some mismatch samples failed with GA_OUT at NaN. The same state would dump g_a's output charge onto X2 or X3 at the next tap change. Two series switches (S7), on only while both selects are low, now park GA_OUT on VCM, and the samples that failed converge.
+
+## 15 Integrating capacitors over the MIM device limit
+
+Each integrating capacitor was one square cap_cmim of 118 to 400 um a side, while the kit's rule MIM.g allows 5625 um2 a device, so none of the seven could be drawn. The sizing script made one square for each capacitor. `make caps` now writes each capacitor as an array of 70 um units with at most one partial square unit (27 to 75 um a side), taking the area and edge terms from the kit's cap_cmim model, so that every array is within 0.002% of tau_j g. tests/test_caps.py checks every MIM device in netlist/ against the limit. At typ the Marr centre frequency moved from 19.877 to 19.873 Hz and the Marr L2 error from 11.138% to 11.142% (`signoff sim signoff/golif.toml ac_marr --corner typ` and `impulse_marr --corner typ`, schematic, before and after).
+
+## 16 Tester on realistic captures
+
+On synthetic test-mode captures the tester refused most traces with 50 to 200 uV rms of noise, read 12-bit captures 4.5% high and passed an inverted Gaussian-mode response. Its settle check summed the raw derivative's energy, which white noise spreads into the last tenth of the record, and it took the spectral peak of a smoothed derivative over the whole record with the baseline slope left in. Several estimators were then tried on captures of known answer (200 uV rms, 20 kHz, 20 seeds or more):
+
+- The spectral peak of the derivative alone scatters with a sigma near 3% and long tails, because the noise is differentiated and the peak is broad.
+- A fit of the nominal step response's time scale, delay, amplitude and baseline has a sigma of 0.3 to 0.4%, which is its Cramer-Rao bound with the step time unknown (0.12% if the step time were known).
+- A fit that frees all seven time constants follows a real part's shape (within 0.4% of the spectral peak on the mismatch samples of the tm_predict bench) but has a sigma near 1% at the same noise, and 0.7% with a 1% prior on each time constant.
+- A rectangular window that ends where the response holds all but 1e-5 of its energy reads the peak 0.45% high, because the base's high-Q pole pair rings on past the main lobes.
+- Drift left at the edges of a rectangular window moved the peak by up to 0.7%, and a noise estimate from the median of the second difference read zero on a 12-bit capture without noise, which let the quantisation steps move the peak by 4 to 7%.
+
+The tester now fits the nominal step response with a quadratic baseline to locate the response, check its polarity and shape (25% limit, against 13% on the worst mismatch sample and 44% or more for a Gaussian-mode response at any time scale) and check that the record holds it. The test-mode figure is the spectral peak of the derivative over the rest of the record with a tapered window, corrected by the same window's effect on the fitted shape, wherever noise moves that peak by less than 0.2%. On a noisier capture the fitted time scale stands. The noise estimate takes at least the quantisation step's share.
+
+What remains: at 200 uV rms and 20 kHz the prediction's rms error is within 0.5%, but about one capture in six reads more than 0.5% off (a listed xfail in tests/test_tester.py), and no estimator can do better with the step time unknown. On the typical transistor trace the fitted time scale reads 1.2% above the spectral peak (314.91 against 311.16 Hz, tm_predict bench, typ, schematic), so a noisy capture of a real part carries that difference.
