@@ -114,10 +114,30 @@ def case_capture(options):
     return options
 
 
+def spread(seeds=range(1000, 1020)):
+    """Prediction errors (%) over captures at the specified limits, which are not committed."""
+    rows = []
+    for fc_hz in (17.9, 20.0, 21.9):
+        for drift in (dict(ramp_v=1e-3), dict(ramp_v=0.0, wander_v=1e-3)):
+            for seed in seeds:
+                time, vout = capture(fc_hz, seed=seed, **dict(REALISTIC, **drift))
+                figures = tester.measure(time, vout)
+                rows.append((100.0 * (figures["fc_test_hz"] / tester.RATIO - fc_hz) / fc_hz, figures["scale_sigma_pct"]))
+    return np.array(rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description="write the tester's synthetic captures and their answers")
     parser.add_argument("--out", default="tests/cases")
+    parser.add_argument("--spread", action="store_true",
+                        help="print the prediction's error over 120 captures at the limits instead")
     arguments = parser.parse_args()
+    if arguments.spread:
+        rows = spread()
+        errors = np.abs(rows[:, 0])
+        print(f"captures {len(rows)}, rms error {np.sqrt(np.mean(errors ** 2)):.3f}%, worst {errors.max():.3f}%, "
+              f"over 0.5%: {np.count_nonzero(errors > 0.5)}, fit sigma {rows[:, 1].min():.3f} to {rows[:, 1].max():.3f}%")
+        return
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
 

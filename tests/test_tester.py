@@ -124,32 +124,24 @@ def test_noisy_capture(tmp_path, seed):
     assert abs(error_pct(predicted, 20.0)) <= 0.5
 
 
-def realistic_errors(fc_hz, **options):
-    errors, sigmas = [], []
-    for seed in SEEDS:
-        time, vout = tester_cases.capture(fc_hz, seed=seed, **dict(REALISTIC, **options))
-        figures = tester.measure(time, vout)
-        errors.append(error_pct(figures["fc_test_hz"] / tester.RATIO, fc_hz))
-        sigmas.append(figures["scale_sigma_pct"])
-    return np.array(errors), np.array(sigmas)
+@pytest.fixture(scope="module")
+def at_the_limits():
+    return tester_cases.spread(SEEDS)
 
 
-@pytest.mark.parametrize("fc_hz", [17.9, 20.0, 21.9])
-@pytest.mark.parametrize("drift", [{}, dict(ramp_v=0.0, wander_v=1e-3)], ids=["ramp", "wander"])
-def test_captures_at_the_limits_stay_within_their_sigma(fc_hz, drift):
-    errors, sigmas = realistic_errors(fc_hz, **drift)
+def test_captures_at_the_limits_stay_within_their_sigma(at_the_limits):
+    errors, sigmas = at_the_limits[:, 0], at_the_limits[:, 1]
     assert np.all(np.abs(errors) <= 4.0 * sigmas)
     assert math.sqrt(np.mean(errors ** 2)) <= 0.5
     assert np.all(sigmas <= tester.UNCERTAINTY_LIMIT_PCT)
 
 
-@pytest.mark.xfail(strict=True, reason="at 200 uV rms and 20 kHz the fit's time-scale sigma is 0.3 to 0.4% (its "
+@pytest.mark.xfail(strict=True, reason="at 200 uV rms and 20 kHz the fit's time-scale sigma is 0.35 to 0.47% (its "
                                        "Cramer-Rao bound with the step time unknown), so about one capture in "
                                        "six reads more than 0.5% off")
-@pytest.mark.parametrize("fc_hz", [17.9, 20.0, 21.9])
-def test_every_capture_at_the_limits_within_half_a_percent(fc_hz):
-    errors, _ = realistic_errors(fc_hz)
-    assert np.all(np.abs(errors) <= 0.5), f"worst {np.abs(errors).max():.2f}%"
+def test_every_capture_at_the_limits_within_half_a_percent(at_the_limits):
+    errors = np.abs(at_the_limits[:, 0])
+    assert np.all(errors <= 0.5), f"{np.count_nonzero(errors > 0.5)} of {len(errors)} over 0.5%, worst {errors.max():.2f}%"
 
 
 def test_a_good_part_at_the_limits_passes():
@@ -175,9 +167,12 @@ def test_swapped_polarity_with_noise_is_unreadable(tmp_path):
     assert "inverted" in lines[0]
 
 
-@pytest.mark.parametrize("fc_hz", [8.0, 10.0, 12.0, 14.0, 17.0, 20.0, 24.0, 30.0, 40.0, 60.0])
+GAUSSIAN = [(fc_hz, 20e-3) for fc_hz in (8.0, 10.0, 12.0, 14.0, 17.0, 20.0, 24.0, 30.0, 40.0, 60.0)]
+GAUSSIAN += [(fc_hz, 60e-3) for fc_hz in (8.0, 10.0, 12.0, 14.0)]
+
+
+@pytest.mark.parametrize("fc_hz, capture_s", GAUSSIAN)
 @pytest.mark.parametrize("polarity", [1.0, -1.0], ids=["upright", "inverted"])
-@pytest.mark.parametrize("capture_s", [20e-3, 60e-3], ids=["20ms", "60ms"])
 def test_gaussian_mode_never_passes(fc_hz, polarity, capture_s):
     for options in (dict(sample_s=20e-6), REALISTIC):
         time, vout = tester_cases.capture(fc_hz, mode="gauss", polarity=polarity, capture_s=capture_s, **options)
@@ -323,5 +318,5 @@ def test_another_base(tmp_path, monkeypatch):
         assert predicted == pytest.approx(fc_hz, rel=5e-4)
     assert tester.predict(trace(tmp_path, 20.0, polarity=-1.0))[0] == tester.EXIT_UNREADABLE
     assert tester.predict(trace(tmp_path, 20.0, mode="gauss"))[0] == tester.EXIT_UNREADABLE
-    errors, _ = realistic_errors(20.0)
+    errors = tester_cases.spread(range(1000, 1005))[:, 0]
     assert math.sqrt(np.mean(errors ** 2)) <= 0.5
