@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, signal
 
 from golif import wavelet
 
@@ -42,7 +42,7 @@ it, are allowed. The tester is specified for a capture sampled at 20 kHz or
 faster for 20 ms after the step, with up to 200 uV rms of noise, 12-bit
 quantisation over 1.2 V and up to 1 mV of baseline drift. On a quiet capture
 the figure is the spectral peak itself. At those limits the rms error of the
-prediction stays within 0.5% (one sigma of 0.3 to 0.4% at 20 kHz, printed as
+prediction stays within 0.5% (one sigma of 0.35 to 0.47% at 20 kHz, printed as
 fit_sigma_pct), and it falls with less noise or a faster sample rate.
 
 Exit status: 0 for PASS (17.71 to 22.08 Hz), 1 for a readable part outside
@@ -159,27 +159,40 @@ def solve(time, vout, template):
 
 
 def coarse(time, vout, shape, scales):
-    """Best scale and delay on a grid, with the baseline projected out."""
+    """Best scale and delay on a grid, with the baseline projected out.
+
+    Every delay on the decimated grid is tried at once by correlation, and the
+    template's own share of the baseline is taken from its norm the same way."""
     step = time[1] - time[0]
     factor = max(1, int(25e-6 / step))
     count = len(time) // factor
     time_c = time[:count * factor].reshape(count, factor).mean(axis=1)
     vout_c = vout[:count * factor].reshape(count, factor).mean(axis=1)
+    step_c = time_c[1] - time_c[0]
     basis, _ = np.linalg.qr(baseline_columns(time_c))
     data = vout_c - basis @ (basis.T @ vout_c)
     best = (-1.0, None, None)
     for scale in scales:
-        delays = np.arange(time_c[0] - 0.5 * scale, time_c[-1] - 2.0 * scale, scale / 6.0)
-        if len(delays) == 0:
+        template = shape(np.arange(int(shape.grid[-1] * scale / step_c) + 1) * step_c / scale)
+        points = len(template)
+        first = -int(0.5 * scale / step_c)
+        last = count - 1 - int(2.0 * scale / step_c)
+        if last < first:
             continue
-        templates = shape((time_c[None, :] - delays[:, None]) / scale)
-        templates -= (templates @ basis) @ basis.T
-        norms = np.einsum("ij,ij->i", templates, templates)
+        shifts = np.arange(first, last + 1)
+        index = shifts + points - 1
+        if np.any(index < 0):
+            raise Unreadable("the trace is too short for the slowest part in the search band")
+        product = signal.correlate(data, template, mode="full")[index]
+        energy = np.concatenate([[0.0], np.cumsum(template ** 2)])
+        norms = energy[np.minimum(points, count - shifts)] - energy[np.maximum(0, -shifts)]
+        for column in basis.T:
+            norms = norms - signal.correlate(column, template, mode="full")[index] ** 2
         with np.errstate(divide="ignore", invalid="ignore"):
-            explained = np.where(norms > 0, (templates @ data) ** 2 / norms, 0.0)
-        index = int(np.argmax(explained))
-        if explained[index] > best[0]:
-            best = (explained[index], scale, delays[index])
+            explained = np.where(norms > 1e-12 * energy[-1], product ** 2 / norms, 0.0)
+        found = int(np.argmax(explained))
+        if explained[found] > best[0]:
+            best = (explained[found], scale, time_c[0] + shifts[found] * step_c)
     if best[1] is None:
         raise Unreadable("the trace is too short for the slowest part in the search band")
     return best[1], best[2]
