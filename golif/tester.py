@@ -24,6 +24,8 @@ PASS_LOW_HZ = 17.71
 PASS_HIGH_HZ = 22.08
 LEAST_ROWS = 200
 SLOWEST_STEP_S = 50e-6 * 1.005
+FINEST_STEP_S = 10e-6
+SPECTRUM_LENGTHS = 3.0
 SHAPE_LIMIT_PCT = 25.0
 UNCERTAINTY_LIMIT_PCT = 0.75
 PEAK_SPREAD_LIMIT = 2e-3
@@ -60,7 +62,7 @@ class Unreadable(Exception):
 def read_trace(path):
     """Two columns, time in s and VOUT in V; '#' lines and one header line are skipped."""
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text(encoding="utf-8-sig")
     except (OSError, UnicodeDecodeError) as error:
         raise Unreadable(f"can't read {path}: {error}") from None
     times, values = [], []
@@ -69,7 +71,7 @@ def read_trace(path):
         line = line.strip()
         if not line or line.startswith("#"):
             continue
-        fields = [field for field in re.split(r"[,;\s]+", line) if field]
+        fields = [field.strip('"') for field in re.split(r"[,;\s]+", line) if field]
         try:
             if len(fields) != 2:
                 raise ValueError
@@ -90,16 +92,24 @@ def read_trace(path):
 
 
 def even(time, vout):
-    """The trace on an even grid at its median step, refused if sampled slower than 20 kHz."""
+    """The trace on an even grid at its median step, refused if sampled slower than 20 kHz.
+
+    Captures sampled faster than 100 kHz are averaged in blocks down to about
+    100 kHz, which moves no figure by more than 1e-4 and keeps the spectra small."""
     step = float(np.median(np.diff(time)))
     if step > SLOWEST_STEP_S:
         raise Unreadable(f"the trace is sampled at {1e-3 / step:.1f} kHz, slower than 20 kHz")
     if np.max(np.diff(time)) > 4.0 * step:
         raise Unreadable("the trace has a gap of more than four sample steps")
-    if np.allclose(np.diff(time), step, rtol=1e-3, atol=0.0):
-        return time, vout
-    grid = time[0] + step * np.arange(int(math.floor((time[-1] - time[0]) / step + 1e-9)) + 1)
-    return grid, np.interp(grid, time, vout)
+    if not np.allclose(np.diff(time), step, rtol=1e-3, atol=0.0):
+        grid = time[0] + step * np.arange(int(math.floor((time[-1] - time[0]) / step + 1e-9)) + 1)
+        time, vout = grid, np.interp(grid, time, vout)
+    factor = max(1, int(FINEST_STEP_S / step * (1 + 1e-9)))
+    if factor > 1:
+        count = len(time) // factor
+        time = time[:count * factor].reshape(count, factor).mean(axis=1)
+        vout = vout[:count * factor].reshape(count, factor).mean(axis=1)
+    return time, vout
 
 
 # ------------------------------------------------------------------------------
@@ -214,14 +224,17 @@ def fit(time, vout, shape, band_hz):
     return scale, delay, coefficients, template, rest
 
 
-def noise_rms(vout, residual):
-    """White-noise rms from the second difference of the fit residual, and at least the quantisation's."""
-    white = math.sqrt(float(np.mean(np.diff(residual, 2) ** 2)) / 6.0)
+def quantum(vout):
+    """The capture's quantisation step, or zero when its values are not on a coarse grid."""
     steps = np.abs(np.diff(vout))
     steps = steps[steps > 1e-7 * np.abs(vout).max()]
-    levels = len(np.unique(vout))
-    quantum = float(steps.min()) if len(steps) and levels < len(vout) / 4 else 0.0
-    return max(white, quantum / math.sqrt(12.0))
+    return float(steps.min()) if len(steps) and len(np.unique(vout)) < len(vout) / 4 else 0.0
+
+
+def noise_rms(residual, step_v):
+    """White-noise rms from the second difference of the fit residual, and at least the quantisation's."""
+    white = math.sqrt(float(np.mean(np.diff(residual, 2) ** 2)) / 6.0)
+    return max(white, step_v / math.sqrt(12.0))
 
 
 def scale_uncertainty(time, template, delay, coefficients, noise):
@@ -293,6 +306,7 @@ def peak_uncertainty(time, pulse, peak_hz, noise):
 # ------------------------------------------------------------------------------
 def measure(time, vout):
     """Test-mode Marr centre frequency from a step response, with the figures behind it."""
+    step_v = quantum(np.asarray(vout, dtype=float))
     time, vout = even(time, vout)
     if not np.ptp(vout) > 0:
         raise Unreadable("the trace holds no step")
@@ -301,7 +315,7 @@ def measure(time, vout):
     scale, delay, coefficients, template, residual = fit(time, vout, shape, band)
     fc_fit = shape.fc_unit / scale
     pulse = coefficients[0] * template
-    noise = noise_rms(vout, residual)
+    noise = noise_rms(residual, step_v)
 
     # a response well above the noise, inside the search band and the record
     end = delay + shape.length * scale
@@ -334,7 +348,7 @@ def measure(time, vout):
     # at its edges adds no step to the derivative. The same window on the fitted
     # shape gives the window's own bias (the response rings on past its main
     # lobes), which is taken out.
-    span = time >= delay - 0.1 * shape.length * scale
+    span = (time >= delay - 0.1 * shape.length * scale) & (time <= delay + SPECTRUM_LENGTHS * shape.length * scale)
     taper = window_taper(time[span], delay, end)
     measured = (vout[span] - baseline_columns(time)[span] @ coefficients[1:]) * taper
     fc_window = spectral_peak(time[span], pulse[span] * taper, fc_fit / 1.6, fc_fit * 1.6)

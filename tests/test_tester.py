@@ -111,6 +111,15 @@ def test_sample_rates(tmp_path, sample_s):
     assert abs(error_pct(predicted, 20.0)) <= 0.5
 
 
+@pytest.mark.parametrize("options", [dict(pre_step_s=0.0), dict(capture_s=200e-3, sample_s=50e-6, noise_v=200e-6),
+                                     dict(capture_s=60e-3, sample_s=1e-6, bits=12)],
+                         ids=["step_at_start", "long_noisy", "long_1M_quantised"])
+def test_other_record_lengths(tmp_path, options):
+    status, _, predicted = tester.predict(trace(tmp_path, 20.0, **options))
+    assert status == tester.EXIT_PASS
+    assert abs(error_pct(predicted, 20.0)) <= 0.5
+
+
 def test_slower_than_20_khz_is_unreadable(tmp_path):
     status, lines, _ = tester.predict(trace(tmp_path, 20.0, sample_s=60e-6))
     assert status == tester.EXIT_UNREADABLE
@@ -222,6 +231,14 @@ def test_no_header_and_other_separators(tmp_path):
         path = tmp_path / "plain.csv"
         path.write_text("".join(f"{t:.8g}{separator}{v:.8g}\n" for t, v in zip(time, vout)))
         assert tester.predict(path)[0] == tester.EXIT_PASS
+
+
+def test_byte_order_mark_and_quoted_fields(tmp_path):
+    time, vout = tester_cases.capture(20.0)
+    path = tmp_path / "quoted.csv"
+    rows = "".join(f'"{t:.8g}","{v:.8g}"\r\n' for t, v in zip(time, vout))
+    path.write_text('\ufeff"time_s","vout_v"\r\n' + rows, encoding="utf-8")
+    assert tester.predict(path)[0] == tester.EXIT_PASS
 
 
 def test_file_cut_short_is_unreadable(tmp_path):
