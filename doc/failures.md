@@ -74,6 +74,6 @@ On synthetic test-mode captures the tester refused most traces with 50 to 200 uV
 - A rectangular window that ends where the response holds all but 1e-5 of its energy reads the peak 0.45% high, because the base's high-Q pole pair rings on past the main lobes.
 - Drift left at the edges of a rectangular window moved the peak by up to 0.7%, and a noise estimate from the median of the second difference read zero on a 12-bit capture without noise, which let the quantisation steps move the peak by 4 to 7%.
 
-The tester now fits the nominal step response with a quadratic baseline to locate the response, check its polarity and shape (25% limit, against 13% on the worst mismatch sample and 44% or more for a Gaussian-mode response at any time scale) and check that the record holds it. The test-mode figure is the spectral peak of the derivative over the rest of the record with a tapered window, corrected by the same window's effect on the fitted shape, wherever noise moves that peak by less than 0.2%. On a noisier capture the fitted time scale stands. The noise estimate takes at least the quantisation step's share.
+The tester now fits the nominal step response with a quadratic baseline to locate the response, check its polarity and shape (25% limit, against 13% on the worst mismatch sample and 44% or more for a Gaussian-mode response at any time scale) and check that the record holds it. The test-mode figure is the spectral peak of the derivative over the rest of the record with a tapered window, corrected by the same window's effect on the fitted shape, wherever noise moves that peak by less than 0.2%. On a noisier capture the fitted time scale stands. The noise estimate takes at least the quantisation step's share. Every transistor trace of the tm_predict bench reads, at the three corners and in all 30 typical mismatch samples, with errors of 0.011% at typ, 1.06% at slow_cold and 1.67% at fast_hot (`signoff sim signoff/golif.toml tm_predict --corner typ`, `slow_cold`, `fast_hot`, schematic).
 
 What remains: at 200 uV rms and 20 kHz the prediction's rms error is within 0.5%, but about one capture in six reads more than 0.5% off (a listed xfail in tests/test_tester.py), and no estimator can do better with the step time unknown. On the typical transistor trace the fitted time scale reads 1.2% above the spectral peak (314.91 against 311.16 Hz, tm_predict bench, typ, schematic), so a noisy capture of a real part carries that difference.
