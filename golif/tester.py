@@ -353,8 +353,9 @@ def measure(time, vout):
     measured = (vout[span] - baseline_columns(time)[span] @ coefficients[1:]) * taper
     fc_window = spectral_peak(time[span], pulse[span] * taper, fc_fit / 1.6, fc_fit * 1.6)
     try:
-        fc_peak = spectral_peak(time[span], measured, fc_fit / 1.6, fc_fit * 1.6) * fc_fit / fc_window
-        spread = peak_uncertainty(time[span], measured, fc_peak, noise)
+        fc_raw = spectral_peak(time[span], measured, fc_fit / 1.6, fc_fit * 1.6)
+        spread = peak_uncertainty(time[span], measured, fc_raw, noise)
+        fc_peak = fc_raw * fc_fit / fc_window
     except Unreadable:
         fc_peak, spread = math.nan, math.inf
 
