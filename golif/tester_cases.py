@@ -12,7 +12,7 @@ from golif import tester, wavelet
 
 BASELINE_V = 0.40
 STEP_V = 10e-3
-TAP_GAIN = 0.4
+TAP_GAIN = 0.4  # g_a over g, two tail units against five
 PRE_STEP_S = 2e-3
 CAPTURE_S = 20e-3
 SAMPLE_S = 10e-6
