@@ -122,7 +122,7 @@ class Shape:
         base = json.loads(Path(coefficients_path).read_text())
         coefficients = np.array(base["coefficients"], dtype=float)
         self.fc_unit = float(base["fc_normalised"])
-        self.numerator = np.array([-coefficients[2], 0.0])
+        self.numerator = wavelet.numerator("marr", coefficients)[:-1]
         self.denominator = wavelet.denominator(coefficients)
         grid = np.linspace(0.0, 60.0 / self.fc_unit, 60001)
         values = wavelet.impulse(self.numerator, self.denominator, grid)

@@ -27,21 +27,16 @@ def base():
 
 def mode_response(mode, coefficients, unit_time):
     """Step response of one mode at a = 1 for a unit input: -A s / D in Marr mode, A / D in Gaussian mode."""
-    den = wavelet.denominator(coefficients)
-    if mode == "marr":
-        numerator = np.array([-TAP_GAIN * coefficients[2], 0.0])
-    elif mode == "gauss":
-        numerator = np.array([TAP_GAIN * coefficients[1]])
-    else:
-        raise ValueError(f"unknown mode {mode!r}")
-    return wavelet.impulse(numerator, den, np.clip(unit_time, 0.0, None)) * (unit_time >= 0.0)
+    numerator = TAP_GAIN * wavelet.numerator(mode, coefficients)[:-1]
+    response = wavelet.impulse(numerator, wavelet.denominator(coefficients), np.clip(unit_time, 0.0, None))
+    return response * (unit_time >= 0.0)
 
 
 def gauss_scale_for(fc_hz):
     """Test-mode time scale at which a Gaussian-mode trace's derivative peaks where a Marr part of fc_hz would."""
     coefficients, _ = base()
     den = wavelet.denominator(coefficients)
-    peak = wavelet.peak_frequency(np.array([coefficients[1], 0.0]), den, 0.01, 10.0)
+    peak = wavelet.peak_frequency(wavelet.numerator("gauss", coefficients), den, 0.01, 10.0)
     return peak / (fc_hz * tester.RATIO)
 
 
