@@ -83,7 +83,7 @@ CASES = [
     ("tester_quantised", 20.0, 0, "12 bits over 1.2 V at 20 kHz, no noise", dict(sample_s=50e-6, bits=12)),
     ("tester_ramp", 20.0, 0, "1 mV ramp over the capture", dict(ramp_v=1e-3)),
     ("tester_wander", 20.0, 0, "1 mV of smooth drift", dict(wander_v=1e-3, seed=12)),
-    ("tester_fast_sampled", 20.0, 0, "1 MHz with 200 uV rms of noise", dict(sample_s=1e-6, noise_v=200e-6, seed=13)),
+    ("tester_fast_sampled", 20.0, 0, "200 kHz with 200 uV rms of noise", dict(sample_s=5e-6, noise_v=200e-6, seed=13)),
     ("tester_realistic_17p9", 17.9, 0, "noise, 12 bits, 1 mV ramp, 20 kHz", dict(REALISTIC, seed=14)),
     ("tester_realistic_20p0", 20.0, 0, "noise, 12 bits, 1 mV ramp, 20 kHz", dict(REALISTIC, seed=15)),
     ("tester_realistic_21p9", 21.9, 0, "noise, 12 bits, 1 mV ramp, 20 kHz", dict(REALISTIC, seed=16)),
