@@ -59,3 +59,45 @@ To cut simulation time the repeated OTA and mirror units were merged into one de
 ## 14 GA_OUT left floating
 
 With both selects low, and while the supply ramped, nothing held GA_OUT, so g_a drove it toward a rail and the operating point of some mismatch samples failed with GA_OUT at NaN. The same state would dump g_a's output charge onto X2 or X3 at the next tap change. Two series switches (S7), on only while both selects are low, now park GA_OUT on VCM, and the samples that failed converge.
+
+## 15 Logic drives ahead of the supply
+
+The first operating-point check ran each state's power-up transient from 0 V. In test mode at slow_cold it stopped at 0.28 ms with a time step too small on VCM, because the bench's select and TM sources stood at full VDD from the first time point while the filter's supply was still near 0 V, which drives the inverters' inputs above their own supply. The control logic shares the filter's supply, so the fixture's select and TM drives now follow VDD, and the same power-up settles (op_check bench, schematic, 0.026 mV from the operating point at slow_cold).
+
+## 16 Bias units at inversion level 0.1 and the TM switch
+
+The mirror units were resized from 2.5/70 um to 8.15/18.5 um, so that every ratio device sits at inversion level 0.1 or less in test mode. At fast_hot the lower VSG of the wider units lifted IPTAT to 1.13 V in normal mode, which left the TM switch 0.19 V of gate drive. It dropped 142 mV, the fifteen switched units lost their V_SD and the test-mode ratio error read -23% (bias_mirror, schematic). A follower of W/L 1/30 (1/30 um in place of 2/2 um) lowers IPTAT by 65 to 75 mV, and the switch drop fell to 5 mV.
+
+## 17 Pull-up current with the tails near 0.45 V
+
+The bias_mirror bench held the tails at 0.65 V, while the OTA's tail sits near 0.45 V at fast_hot in normal mode (ota bench, tail V_SD 0.874 V). With the tails at 0.45 V and one pull-up unit, the follower's VSG fell to 80 mV at fast_hot, IPTAT rose to 1.13 V, the TM switch dropped 130 mV and the outputs read 17% high in normal mode. A wider switch (2/1 um) did not help. Two pull-up units hold IPTAT at 1.03 V and the switch drop at 2 mV, and the bench now holds the tails at 0.45 V.
+
+## 18 Test-mode ratio at fast_hot
+
+With the units of entry 16 the test-mode ratio error at fast_hot is -3.9% on the schematic and -3.1% on the extracted array, against 2% (bias_mirror, tails at 0.45 V). It was -2.6% on the schematic with the tails at 0.65 V and one pull-up unit. Typ and slow_cold stay within 0.7%. The tails' drains sit 0.7 to 0.8 V below the gate line, the reference drains only 0.2 to 0.3 V, so the gate-drain tunnelling and the drain-voltage dependence of the wide units add to every output in normal mode, and relatively a sixteenth as much in test mode. A one-device DC sweep at fast_hot gave 11 pA of gate current a unit at V_D = 0.5 V, against 0.57 nA of drain current. With the gate current switched off in a copy of the kit's model parameters (swigate = 0), the schematic's error at fast_hot fell from -3.9% to -1.5%, and switching off GIDL changed nothing, so tunnelling is the larger part and the drain-voltage dependence the rest. The tunnelling grows with W, and W can't fall below 8.1 um while W/L stays at 0.44 or more and the unit at 150 um2. Lowering IPTAT by another 40 mV, which brings the reference drains closer to the tails, moved the error by 0.1% or less (tails at 0.65 V). This is not fixed. A cascode on every output, which would hold the unit drains near the reference drains, is the candidate, and it has to fit the 150 mV tail headroom at slow_cold.
+
+## 19 Bias follower loop margin
+
+A series double injection at the IPTAT pin reads a loop gain of zero at every frequency, because the follower, the compensation capacitor and the reference units close the loop inside the array and no branch at a port carries it. The bias_loop bench therefore takes T = Z_open / Z_closed - 1 at IPTAT, with the gate line held at AC ground in the open case by a capacitor that carries no DC current. With the 5 pF capacitor the margin was 50 to 53 degrees in test mode with 1 pF on the pin, at every corner (schematic). Two 8.2 pF cap_cmim in parallel, each under the kit's 5625 um2, give 65.6 degrees or more on the schematic and 66.1 degrees or more on the extracted array. A larger capacitor was preferred to a series resistor, because a zero near the 1 kHz crossing needs about 10 MOhm.
+
+## 20 First drawing of the bias array
+
+The first GDS failed LVS with VDD, VSS, IPTAT and TM shorted, because Metal2 runs of the small devices crossed each other below the array. The runs were re-laid with the long verticals on Metal3. KLayout's deck also found pSD less than 0.30 um beyond the PMOS gates (pSD.i), single via pads under the Metal2 least area (M2.d) and TopMetal1 too tight around TopVia1 (TV1.d). All were fixed in the script.
+
+## 21 Integrating capacitors over the MIM device limit
+
+Each integrating capacitor was one square cap_cmim of 118 to 400 um a side, while the kit's rule MIM.g allows 5625 um2 a device, so none of the seven could be drawn. The sizing script made one square for each capacitor. `make caps` now writes each capacitor as an array of 70 um units with at most one partial square unit (27 to 75 um a side), taking the area and edge terms from the kit's cap_cmim model, so that every array is within 0.002% of tau_j g. tests/test_caps.py checks every MIM device in netlist/ against the limit. At typ the Marr centre frequency moved from 19.877 to 19.873 Hz and the Marr L2 error from 11.138% to 11.142% (`signoff sim signoff/golif.toml ac_marr --corner typ` and `impulse_marr --corner typ`, schematic, before and after).
+
+## 22 Tester on realistic captures
+
+On synthetic test-mode captures the tester refused most traces with 50 to 200 uV rms of noise, read 12-bit captures 4.5% high and passed an inverted Gaussian-mode response. Its settle check summed the raw derivative's energy, which white noise spreads into the last tenth of the record, and it took the spectral peak of a smoothed derivative over the whole record with the baseline slope left in. Several estimators were then tried on captures of known answer (200 uV rms, 20 kHz, 20 seeds or more):
+
+- The spectral peak of the derivative alone scatters with a sigma near 3% and long tails, because the noise is differentiated and the peak is broad.
+- A fit of the nominal step response's time scale, delay, amplitude and baseline has a sigma of 0.3 to 0.4%, which is its Cramer-Rao bound with the step time unknown (0.12% if the step time were known).
+- A fit that frees all seven time constants follows a real part's shape (within 0.4% of the spectral peak on the mismatch samples of the tm_predict bench) but has a sigma near 1% at the same noise, and 0.7% with a 1% prior on each time constant.
+- A rectangular window that ends where the response holds all but 1e-5 of its energy reads the peak 0.45% high, because the base's high-Q pole pair rings on past the main lobes.
+- Drift left at the edges of a rectangular window moved the peak by up to 0.7%, and a noise estimate from the median of the second difference read zero on a 12-bit capture without noise, which let the quantisation steps move the peak by 4 to 7%.
+
+The tester now fits the nominal step response with a quadratic baseline to locate the response, check its polarity and shape (25% limit, against 13% on the worst mismatch sample and 44% or more for a Gaussian-mode response at any time scale) and check that the record holds it. The test-mode figure is the spectral peak of the derivative over the rest of the record with a tapered window, corrected by the same window's effect on the fitted shape, wherever noise moves that peak by less than 0.2%. On a noisier capture the fitted time scale stands. The noise estimate takes at least the quantisation step's share. Every transistor trace of the tm_predict bench reads, at the three corners and in all 30 typical mismatch samples, with errors of 0.011% at typ, 1.06% at slow_cold and 1.67% at fast_hot (`signoff sim signoff/golif.toml tm_predict --corner typ`, `slow_cold`, `fast_hot`, schematic).
+
+What remains: at 200 uV rms and 20 kHz the prediction's rms error is within 0.5%, but about one capture in six reads more than 0.5% off (a listed xfail in tests/test_tester.py), and no estimator can do better with the step time unknown. On the typical transistor trace the fitted time scale reads 1.2% above the spectral peak (314.91 against 311.16 Hz, tm_predict bench, typ, schematic), so a noisy capture of a real part carries that difference.
