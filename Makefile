@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/golif.toml
 TRACE  ?= tests/cases/tester_step_typ.csv
-GM_NS  ?= 6.73
+GM_NS  ?= 6.39
 FC_HZ  ?= 19.8
 
 export OPENBLAS_NUM_THREADS := 1

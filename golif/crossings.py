@@ -20,12 +20,18 @@ BENCHES = {
     "ac_marr":     {"fc_hz": (17.0, 23.0)},
 }
 
-PAIR = re.compile(r"([A-Za-z_]\w*)=(-?[0-9.]+(?:e[-+]?\d+)?)")
+NUMBER = r"-?\d+(?:\.\d*)?(?:e[-+]?\d+)?"
+PAIR = re.compile(rf"([A-Za-z_]\w*)=({NUMBER})(?:\.\.({NUMBER}))?")
 
 
 def figures(line):
-    """name=value pairs of a `signoff sim` summary line."""
-    return {name: float(value) for name, value in PAIR.findall(line)}
+    """name=value pairs of a `signoff sim` summary line, as (low, high).
+
+    A figure that a bench prints more than once is summarised as low..high."""
+    found = {}
+    for name, low, high in PAIR.findall(line):
+        found[name] = (float(low), float(high or low))
+    return found
 
 
 def run(bench, corner):
@@ -45,11 +51,13 @@ def run(bench, corner):
 
 
 def judged(value, bound):
+    first, last = value
+    text = f"{first:.4g}" if first == last else f"{first:.4g} to {last:.4g}"
     if bound is None:
-        return f"{value:.4g}"
+        return text
     low, high = bound
-    inside = (low is None or value >= low) and (high is None or value <= high)
-    return f"{value:.4g}" + ("" if inside else " (missed)")
+    inside = (low is None or first >= low) and (high is None or last <= high)
+    return text + ("" if inside else " (missed)")
 
 
 def report(results):

@@ -121,7 +121,8 @@ class Shape:
     def __init__(self, coefficients_path=COEFFICIENTS):
         base = json.loads(Path(coefficients_path).read_text())
         coefficients = np.array(base["coefficients"], dtype=float)
-        self.fc_unit = float(base["fc_normalised"])
+        # the peak of this shape's own (ideal) response, not the model's with excess phase
+        self.fc_unit = float(base["fc_ideal_normalised"])
         self.numerator = wavelet.numerator("marr", coefficients)[:-1]
         self.denominator = wavelet.denominator(coefficients)
         grid = np.linspace(0.0, 60.0 / self.fc_unit, 60001)

@@ -22,7 +22,7 @@ ANSWERS = "tester_answers.csv"
 
 def base():
     data = json.loads(tester.COEFFICIENTS.read_text())
-    return np.array(data["coefficients"], dtype=float), float(data["fc_normalised"])
+    return np.array(data["coefficients"], dtype=float), float(data["fc_ideal_normalised"])
 
 
 def mode_response(mode, coefficients, unit_time):

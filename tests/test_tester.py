@@ -65,11 +65,11 @@ def test_prediction_follows_the_peak_when_one_cell_is_off(tmp_path):
     taus = np.array(base["taus"])
     taus[2] /= 1.01
     coefficients = fit.coefficients_from_taus(taus)
-    shifted = fit.centre_frequency(coefficients) / base["fc_normalised"]
+    shifted = fit.centre_frequency(coefficients) / base["fc_ideal_normalised"]
     assert shifted > 1.02
 
     fc_normal = 20.0 * shifted
-    scale = base["fc_normalised"] / (20.0 * tester.RATIO)
+    scale = base["fc_ideal_normalised"] / (20.0 * tester.RATIO)
     time = np.arange(0.0, 22e-3, 10e-6)
     after = np.clip(time - 2e-3, 0.0, None) / scale
     impulse = wavelet.impulse(wavelet.numerator("marr", coefficients), wavelet.denominator(coefficients), after)
@@ -327,7 +327,7 @@ def test_another_base(tmp_path, monkeypatch):
     coefficients = np.array([1, 4.4833, 6.1443, 7.6027, 4.1921, 2.6708, 0.5942, 0.226])
     path = tmp_path / "coefficients.json"
     path.write_text(json.dumps({"coefficients": coefficients.tolist(), "taus": fit.time_constants(coefficients).tolist(),
-                                "fc_normalised": fit.centre_frequency(coefficients)}))
+                                "fc_ideal_normalised": fit.centre_frequency(coefficients)}))
     monkeypatch.setattr(tester, "COEFFICIENTS", path)
     for fc_hz in (17.9, 20.0, 21.9):
         status, _, predicted = tester.predict(trace(tmp_path, fc_hz))
