@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design against the requirements, by working concrete cases through it. The table below keeps each fault that was found, its severity, the fix or the reason for none, and the test or run that covers it. Rows 11 to 13 were found while building the first circuit and reviewed the same way.
+The plan was reviewed before design against the requirements, by working concrete cases through it. The first table keeps each fault that was found, its severity, the fix or the reason for none, and the test or run that covers it. Rows B1 to B3 were found while building the first circuit and reviewed the same way. The second table holds the review of the first circuit, findings 11 to 17, with what was built for each.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design against the requirements, by working concret
      - tm_predict at slow_cold and fast_hot.
    * - 3. Centre-frequency spread counted only the shared reference; the base's sensitivities have an RSS near 5 to 6, so 0.7% a cell gives about 4%.
      - Serious
-     - make fit prints S_j and weighs their RSS (4.92 for the committed base). The OTA's split matching is not yet good enough (row 13).
+     - make fit prints S_j and weighs their RSS (4.92 for the committed base). The OTA's split matching is not yet good enough (row B3).
      - fc_spread over 30 samples; make fit.
    * - 4. An equal-gain rule that had dimensions (g_2/g_3 = 1/tau_2).
      - Serious
@@ -51,15 +51,57 @@ The plan was reviewed before design against the requirements, by working concret
      - Serious
      - Unit current 0.5 nA; five units an integrator, two for g_a (g_a/g = 0.4), twenty for the buffer.
      - tails, leakage, the ECG rows.
-   * - 11. The tester's time-scale fit follows the whole band, while f_c is the peak of abs(H): with mismatched cells the two part by about 1.8% sigma.
+   * - B1. The tester's time-scale fit follows the whole band, while f_c is the peak of abs(H): with mismatched cells the two part by about 1.8% sigma.
      - Serious
      - The tester takes the test-mode f_c from the spectral peak of the differentiated trace, the same definition as the row, and keeps the nominal-shape fit only to reject unreadable traces.
      - Tester tests; tm_predict_mismatch.
-   * - 12. The control logic's settle counter had no clock frequency and no settling times, so valid_o could rise while VOUT still settles from power-up.
+   * - B2. The control logic's settle counter had no clock frequency and no settling times, so valid_o could rise while VOUT still settles from power-up.
      - Moderate
      - Not built yet. The logic must state its clock range and the settling times after power-up, a tap change and leaving test mode, taken from slow_cold transistor runs, and size its counter for the fastest clock.
      - logic_bench (not built yet).
-   * - 13. OTA gate area against the base's high-Q pole pair: large split and pair devices for matching lifted the Marr peak from 19.8 to 28.6 Hz; smaller ones match worse (estimated at 1.5 to 2% of gm a cell from the kit's mismatch coefficients, not simulated on its own), and the pole pair's peak overtakes the main lobe in some mismatch samples (fc_spread 0.098, schematic).
+   * - B3. OTA gate area against the base's high-Q pole pair: large split and pair devices for matching lifted the Marr peak from 19.8 to 28.6 Hz; smaller ones match worse (estimated at 1.5 to 2% of gm a cell from the kit's mismatch coefficients, not simulated on its own), and the pole pair's peak overtakes the main lobe in some mismatch samples (fc_spread 0.098, schematic).
      - Serious
      - Devices shrunk so that the integrators' excess pole sits near 5 kHz (Marr f_c 19.88 Hz at typ). The spread row stays open.
      - ac_marr, fc_spread.
+
+Review of the first circuit
+---------------------------
+
+The landed first circuit was reviewed as at a design review, and findings 11 to 17 came back. Each row gives the failing case as the review found it, what was built, and the run that now covers it. Figures are from the schematic OTA, numerator switch array and buffer with the extracted bias array, unless a row says otherwise; the runs are named in the results table of the README and in the design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 11. Centre-frequency spread set by the split and mirror devices: about 1.8% of gm a cell, 9 to 16% of f_c with the base's sensitivities (fc_spread 0.098).
+     - Serious
+     - OTA redesigned (design failures, entry 23): a 6:1 NMOS split of 1230 um2 units, an NMOS turn-around at the whole side current and a 6:1 PMOS split of 560 um2 units, with the fit taking each corner's measured excess phase. The lower-RSS base was not reached (RSS of S_j 5.61, a listed miss in the fit tests). Cells 5 and 7 read just above 0.5% with the extracted array and stay pending (entry 24).
+     - fc_spread over 30 typical samples; the rows ota_gm1_sigma to ota_gm7_sigma on the ota_match bench.
+   * - 12. Test-mode prediction follows the inversion level of the ratio devices: their gm/I in test mode is 0.67 to 0.70 of its normal value (8 of 29 samples over 4%).
+     - Serious
+     - Bias array units at inversion level 0.1 or less in test mode. The OTA's ratio devices sit at 0.26 in test mode, not 0.1: a wider device at the same area needs a level shift of the NMOS diodes, which is not built. Their gm/I in test mode is 0.81 to 0.88 of the normal value (ota bench, typ). The test-mode filter then rang until each integrating capacitor got a series lead resistor (entries 23 and 26). The corners still miss (entry 26) and stay pending.
+     - tm_predict at every corner, tm_predict_mismatch; the ota bench prints gm_per_i_ratio_split_a, gm_per_i_ratio_turn_b and gm_per_i_ratio_split_b.
+   * - 13. Integrating capacitors can't be drawn: each was one cap_cmim of 118 to 400 um a side against the kit's 5625 um2 a device (MIM.g).
+     - Serious
+     - Each capacitor is an array of 70 um units with at most one partial unit, written by make caps. The total MIM is above the kit's recommended 0.175 mm2 a chip (MIM.gR), because the 2 nA tail floor sets the capacitors; the README states it, and the datasheet is not built yet.
+     - tests/test_caps.py, which checks every MIM device in netlist/.
+   * - 14. Marr error at fast_hot has another cause than low DC gain: an excess pole near 700 Hz or an INP/INN imbalance, which the OTA bench couldn't show.
+     - Serious
+     - The ota bench measures AC gm and phase from each input alone near f_c and near 16 f_c at every corner (imbalance 0.0003% at typ). The fit takes the measured phase, gain and input link of each corner.
+     - marr_l2 at typ, slow_cold and fast_hot; the ota bench.
+   * - 15. Bias follower loop stability not shown: a hand estimate gave a damping of 0.25 in test mode.
+     - Moderate
+     - bias_loop bench at IPTAT in both modes with 1 pF and 10 pF; two 8.2 pF capacitors give 66.1 degrees or more on the extracted array (entry 19).
+     - bias_loop_pm, a row of the project's own, at least 60 degrees at every corner; runs/crossings.md at the crossing corners.
+   * - 16. Operating points away from typical came from the transient fallback, so a false state could be measured as real.
+     - Moderate
+     - op_check compares each bench's operating point with the end of a power-up transient in both modes. All 30 typical mismatch samples were checked the same way by hand when the pseudo-transient's step was set (entry 25).
+     - op_settled, a row of the project's own, at most 1 mV at every corner.
+   * - 17. The tester failed on realistic captures: noisy captures refused, 12-bit captures read 4.5% high, an inverted Gaussian-mode trace passed.
+     - Serious
+     - The capture is specified in the README and the tester's help. A fit of the nominal step response locates, checks and de-trends the response, and the spectral peak of the derivative gives f_c where the capture is quiet (entry 22). About one capture in six at the noise limit reads more than 0.5% off, a listed miss.
+     - tests/test_tester.py on the synthetic captures of tests/cases (golif/tester_cases.py) and on uncommitted captures of fixed seeds.

@@ -25,9 +25,34 @@ GRID_UM = 0.005
 # 1.09 pF more than a 70 um unit, so every partial is then 27 to 75 um a side.
 UNIT_SIDE_UM = 70.0
 
+# Lead resistors. Each C_j has R_j = tau_z / C_j in series, so that every
+# integrator gets the same zero at ZERO_HZ. In test mode the OTA's excess phase
+# at 16 f_c is three times its phase at f_c in normal mode (7.26 against 2.32
+# degrees at typ, ota bench), and without the zero the test-mode filter rings
+# at 525 Hz. ZERO_HZ = 15 f / (tan 7.26 - tan 2.32) with f = 20 Hz leaves the
+# same net excess phase, 2.0 degrees, in both modes at typ. The resistors are
+# rppd, whose sheet spreads 10% over the corners and drifts 170 ppm/K, where
+# rhigh spreads 25% and drifts -2300 ppm/K. R = 507.81 Ohm/um l + 140 Ohm for
+# w = 0.5 um, from an operating point of the kit's rppd at typ (l = 100 um to
+# 5 mm). The lead bench measures the zero at each corner.
+ZERO_HZ = 3450.0
+LEAD_WIDTH_UM = 0.5
+LEAD_OHM_PER_UM = 507.81
+LEAD_END_OHM = 140.0
+
+# The kit's rppd puts ca a + cp p of capacitance on each end, with ca = 90
+# aF/um2, cp = 25 aF/um, a = (l + 0.86 um) w / 2 and p = l + 0.86 um + w. That
+# is 0.50 pF for the 5.2 mm resistor of C7, 2.8% of it, and with it left out
+# the Marr L2 error at typ read 17.1% against 12.8% with ideal resistors
+# (impulse_marr, typ). Each array is drawn that much smaller.
+LEAD_AREA_F_PER_UM2 = 90e-18
+LEAD_EDGE_F_PER_UM = 25e-18
+LEAD_HEAD_UM = 0.86
+
 BEGIN = "* begin golif.caps arrays"
 END = "* end golif.caps arrays"
 INSTANCE = re.compile(r"^xc(\d)_(\d+|p)\s+(\S+)\s+VSS\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$")
+LEAD = re.compile(r"^xr(\d)\s+X(\d)\s+CT(\d)\s+VSS\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$")
 
 
 class Refused(ValueError):
@@ -91,6 +116,20 @@ def array_capacitance(full, partial_um, terms, unit_um=UNIT_SIDE_UM):
     return total
 
 
+def lead_length_um(capacitance, zero_hz=ZERO_HZ):
+    """Length of the rppd lead resistor that puts C's zero at zero_hz."""
+    resistance = 1.0 / (2.0 * math.pi * zero_hz * capacitance)
+    return round((resistance - LEAD_END_OHM) / LEAD_OHM_PER_UM, 2)
+
+
+def lead_capacitance(length_um, width_um=LEAD_WIDTH_UM):
+    """Both ends' capacitance of the kit's rppd to its body: ca a + cp p on each end."""
+    effective = length_um
+    area = 0.5 * (effective + LEAD_HEAD_UM) * width_um
+    perimeter = effective + LEAD_HEAD_UM + width_um
+    return 2.0 * (LEAD_AREA_F_PER_UM2 * area + LEAD_EDGE_F_PER_UM * perimeter)
+
+
 def design(gm_s, fc_hz, coefficients=COEFFICIENTS, terms=None):
     """One row a capacitor: cell, tau (s), target C (F), full units, partial side (um), drawn C (F)."""
     if not (gm_s > 0 and fc_hz > 0):
@@ -107,7 +146,7 @@ def design(gm_s, fc_hz, coefficients=COEFFICIENTS, terms=None):
     rows = []
     for cell, tau in enumerate(taus, 1):
         target = gm_s * tau * time_scale
-        full, partial = array(target, terms)
+        full, partial = array(target - lead_capacitance(lead_length_um(target)), terms)
         rows.append((cell, tau * time_scale, target, full, partial, array_capacitance(full, partial, terms)))
     return rows
 
@@ -119,15 +158,22 @@ def section(rows, command, terms):
              "* g is the integrator's gm at typ (ota bench) and f_c the typical Marr target.",
              f"* Each C_j = tau_j g is an array of {UNIT_SIDE_UM:g} um cap_cmim units ({unit * 1e12:.4f} pF at typ)",
              "* and at most one partial square unit, every device within the kit's 75 um side limit (MIM.g).",
-             "*  cell  units  partial_um  C_pF       tau_ms"]
-    for cell, tau, _, full, partial, drawn in rows:
+             f"* Each array hangs from X_j through an rppd lead resistor R_j that puts its zero at {ZERO_HZ:g} Hz",
+             "* (golif/caps.py gives the reason).",
+             "* C_pF is the array's and lead_pF the lead resistor's capacitance to VSS.",
+             "*  cell  units  partial_um  C_pF       tau_ms   R_kOhm   lead_um   lead_pF"]
+    for cell, tau, target, full, partial, drawn in rows:
         shown = f"{partial:.3f}" if partial is not None else "none"
-        lines.append(f"*  C{cell}    {full:>5}  {shown:>10}  {drawn * 1e12:9.3f}  {tau * 1e3:7.3f}")
-    for cell, _, _, full, partial, _ in rows:
+        length = lead_length_um(target)
+        resistance = (LEAD_OHM_PER_UM * length + LEAD_END_OHM) * 1e-3
+        lines.append(f"*  C{cell}    {full:>5}  {shown:>10}  {drawn * 1e12:9.3f}  {tau * 1e3:7.3f}  "
+                     f"{resistance:7.1f}  {length:8.2f}  {lead_capacitance(length) * 1e12:7.3f}")
+    for cell, _, target, full, partial, _ in rows:
+        lines.append(f"xr{cell} X{cell} CT{cell} VSS rppd w={LEAD_WIDTH_UM:g}u l={lead_length_um(target):.2f}u")
         for index in range(1, full + 1):
-            lines.append(f"xc{cell}_{index} X{cell} VSS cap_cmim w={UNIT_SIDE_UM:g}u l={UNIT_SIDE_UM:g}u")
+            lines.append(f"xc{cell}_{index} CT{cell} VSS cap_cmim w={UNIT_SIDE_UM:g}u l={UNIT_SIDE_UM:g}u")
         if partial is not None:
-            lines.append(f"xc{cell}_p X{cell} VSS cap_cmim w={partial:.3f}u l={partial:.3f}u")
+            lines.append(f"xc{cell}_p CT{cell} VSS cap_cmim w={partial:.3f}u l={partial:.3f}u")
     lines.append(END)
     return "\n".join(lines) + "\n"
 
@@ -147,15 +193,21 @@ def drawn(text, terms):
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise ValueError("the netlist must hold exactly one pair of capacitor markers")
     block = text[text.index(BEGIN):text.index(END)]
-    arrays = {}
+    arrays, leads = {}, set()
     for line in block.splitlines()[1:]:
         if line.startswith("*") or not line.strip():
+            continue
+        lead = LEAD.match(line)
+        if lead:
+            if len(set(lead.groups()[:3])) != 1:
+                raise ValueError(f"lead resistor between the wrong nodes: {line!r}")
+            leads.add(int(lead.group(1)))
             continue
         found = INSTANCE.match(line)
         if not found:
             raise ValueError(f"not a capacitor unit of the generated block: {line!r}")
         cell, index, node, width, length = found.groups()
-        if node != f"X{cell}" or width != length:
+        if node != f"CT{cell}" or width != length:
             raise ValueError(f"unit on the wrong node or not square: {line!r}")
         full, partial = arrays.get(int(cell), (0, None))
         if index == "p":
@@ -167,6 +219,8 @@ def drawn(text, terms):
         arrays[int(cell)] = (full, partial)
     if sorted(arrays) != list(range(1, 8)):
         raise ValueError(f"the generated block holds cells {sorted(arrays)}, not 1 to 7")
+    if sorted(leads) != list(range(1, 8)):
+        raise ValueError(f"the generated block holds lead resistors {sorted(leads)}, not 1 to 7")
     return {cell: (full, partial, array_capacitance(full, partial, terms)) for cell, (full, partial) in arrays.items()}
 
 
@@ -261,7 +315,7 @@ def main(argv=None):
     print(f"{'cell':>4} {'tau_ms':>8} {'units':>6} {'partial_um':>10} {'C_pF':>9} {'error_pct':>9}")
     for cell, tau, target, full, partial, capacitance in rows:
         shown = f"{partial:.3f}" if partial is not None else "none"
-        error = 100.0 * (capacitance - target) / target
+        error = 100.0 * (capacitance + lead_capacitance(lead_length_um(target)) - target) / target
         print(f"{cell:>4} {tau * 1e3:8.3f} {full:>6} {shown:>10} {capacitance * 1e12:9.3f} {error:9.4f}")
     total = sum(row[5] for row in rows)
     area = sum(row[3] * UNIT_SIDE_UM ** 2 + (row[4] or 0.0) ** 2 for row in rows)

@@ -34,15 +34,32 @@ def figures(line):
     return found
 
 
+LOG_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+
+
+def logged(folder):
+    """name = value lines of every log in a run folder; signoff sim's summary line shows only the first few."""
+    found = {}
+    for path in sorted(Path(folder).rglob("*.log")):
+        for line in path.read_text(errors="replace").splitlines():
+            match = LOG_LINE.match(line)
+            if match:
+                value = float(match.group(2))
+                low, high = found.get(match.group(1), (value, value))
+                found[match.group(1)] = (min(low, value), max(high, value))
+    return found
+
+
 def run(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", f"build/crossings/{bench}.{corner}"]
+    folder = f"build/crossings/{bench}.{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", folder]
     done = subprocess.run(command, capture_output=True, text=True)
     prefix = f"{bench} {corner}:"
     lines = [line for line in done.stdout.splitlines() if line.startswith(prefix)]
     if done.returncode != 0 or len(lines) != 1:
         reason = (lines[0][len(prefix):].strip() if lines else (done.stdout + done.stderr).strip()[-200:])
         return " ".join(command), None, reason or f"exit {done.returncode}"
-    found = figures(lines[0])
+    found = {**logged(folder), **figures(lines[0])}
     wanted = BENCHES[bench]
     missing = [name for name in wanted if name not in found]
     if missing:

@@ -30,10 +30,17 @@ class Corner:
     link_ps: float
     gm_ns: float
     test_phase_deg: float
+    lead_deg: float = 0.0
+    test_lead_deg: float = 0.0
 
     def pole_ratio(self, test=False):
         """f_p / f_c of the single pole that gives the measured excess phase at f_c (16 f_c in test mode)."""
         return 1.0 / math.tan(math.radians(self.test_phase_deg if test else self.excess_phase_deg))
+
+    def zero_ratio(self, test=False):
+        """f_z / f_c of the capacitors' series-resistor zero, from its lead at f_c (16 f_c in test mode)."""
+        lead = self.test_lead_deg if test else self.lead_deg
+        return math.inf if lead <= 0.0 else 1.0 / math.tan(math.radians(lead))
 
     def ga_pole_scale(self):
         """g_a's pole over the integrators' pole."""
@@ -50,12 +57,14 @@ class Corner:
 # phase_inp_deg_normal at 20 Hz, phase_inp_deg_2 (g_a on two units),
 # gain_db_normal, gain_db_2, gin_ps, gm_ns_normal and phase_inp_deg_test at
 # 320 Hz. gin_ps is gate tunnelling through the input pair's gate-source
-# overlap, which joins each integrator's inputs X_(j-1) and X7.
+# overlap, which joins each integrator's inputs X_(j-1) and X7. The leads are
+# those of the capacitors' series resistors at 20 and 320 Hz (signoff sim
+# signoff/golif.toml lead --corner CORNER).
 CORNERS = {
-    #                      phase  phase_ga  gain   gain_ga  gin_ps  gm_ns  phase_test
-    "typ":       Corner(2.32,  3.41,     50.5,  46.6,    2.75,   6.47,  7.26),
-    "slow_cold": Corner(3.16,  6.34,     49.6,  48.6,    0.67,   6.91,  7.49),
-    "fast_hot":  Corner(0.96,  1.04,     41.6,  34.4,    13.29,  5.86,  6.87),
+    #                      phase  phase_ga  gain   gain_ga  gin_ps  gm_ns  phase_test  lead     lead_test
+    "typ":       Corner(2.32,  3.41,     50.5,  46.6,    2.75,   6.47,  7.26,       0.33209, 5.2992),
+    "slow_cold": Corner(3.16,  6.34,     49.6,  48.6,    0.67,   6.91,  7.49,       0.40002, 6.3747),
+    "fast_hot":  Corner(0.96,  1.04,     41.6,  34.4,    13.29,  5.86,  6.87,       0.27124, 4.3325),
 }
 NOMINAL = "typ"
 GA_RATIO = 0.4
@@ -160,18 +169,34 @@ def errors_ideal(coefficients):
 class Filter:
     """State-space IFLF whose OTAs carry one excess pole, a finite DC gain and an input link.
 
-    The states are the seven nodes and each OTA's filtered input; g_a's own pole
-    is applied to the input. gains scales each integrator's gm, as mismatch
-    would, and leaves the poles and losses alone."""
+    The states are the seven capacitor voltages and each OTA's filtered input;
+    g_a's own pole is applied to the input. gains scales each integrator's gm,
+    as mismatch would, and leaves the poles and losses alone. With a zero, each
+    capacitor has a series resistor of time constant 1 / zero, so that a node
+    is X_j = V_j + R_j I_j, its capacitor's voltage and the resistor's drop."""
 
-    def __init__(self, taus, pole, corner, gains=None):
+    def __init__(self, taus, pole, corner, gains=None, zero=math.inf):
         self.taus = np.asarray(taus, dtype=float)
         self.pole = float(pole)
+        self.zero = float(zero)
         self.corner = corner
         self.gains = np.ones(ORDER) if gains is None else np.asarray(gains, dtype=float)
         self.cache = {}
 
+    def nodes(self):
+        """X = T s: the node voltages and filtered inputs from the states."""
+        transform = np.eye(2 * ORDER)
+        if math.isfinite(self.zero):
+            for index in range(ORDER):
+                transform[index, ORDER + index] = self.gains[index] / (self.taus[index] * self.zero)
+        return transform
+
     def matrix(self):
+        """ds/dt = A s, with every node voltage taken through nodes()."""
+        return self.node_matrix() @ self.nodes()
+
+    def node_matrix(self):
+        """ds/dt as a function of the node voltages and the filtered inputs."""
         loss = 10.0 ** (-self.corner.gain_db / 20.0)
         link = self.corner.link()
         last = ORDER - 1
@@ -205,12 +230,20 @@ class Filter:
         drive[tap] = (-1.0 if mode == "marr" else 1.0) / self.taus[tap]
 
         # g_a's output conductance loads the tap node
-        matrix = self.matrix()
+        matrix = self.node_matrix()
         matrix[tap, tap] -= GA_RATIO * 10.0 ** (-self.corner.ga_gain_db / 20.0) / self.taus[tap]
-        eigenvalues, vectors = np.linalg.eig(matrix)
+        nodes = self.nodes()
+        eigenvalues, vectors = np.linalg.eig(matrix @ nodes)
         if np.any(eigenvalues.real >= 0):
             raise ValueError("the filter with its excess poles is unstable")
-        core = vectors[ORDER - 1, :] * np.linalg.solve(vectors, drive)
+
+        # g_a's current also drops across the tap's lead resistor, a direct
+        # feed of the input into the tap node that every node's input sees
+        if math.isfinite(self.zero):
+            feed = np.zeros(2 * ORDER)
+            feed[tap] = drive[tap] / self.zero
+            drive = drive + matrix @ feed
+        core = (nodes[ORDER - 1, :] @ vectors) * np.linalg.solve(vectors, drive)
 
         # g_a's pole in series: r w / ((s + w)(s - p)) in partial fractions
         input_pole = self.pole * self.corner.ga_pole_scale()
@@ -251,11 +284,21 @@ class Filter:
 
 
 def circuit(taus, corner, test=False, gains=None):
-    """The filter with its excess pole at the measured ratio to its own f_c; returns it, f_c and the peak margin."""
-    ratio = corner.pole_ratio(test)
+    """The filter with its excess pole and lead zero at the measured ratios; returns it, f_c and the peak margin.
+
+    Both are measured near the normal-mode f_c, so in normal mode they are
+    placed at their ratios to the model's own f_c. In test mode they are
+    measured at 16 times that frequency, so they are placed at their ratios to
+    the normal-mode f_c, never to the test-mode peak, which a ringing pole pair
+    can take over."""
     fc = centre_frequency(coefficients_from_taus(taus))
     for _ in range(4):
-        model = Filter(taus, 2.0 * math.pi * ratio * fc, corner, gains=gains)
+        model = Filter(taus, 2.0 * math.pi * corner.pole_ratio() * fc, corner, gains=gains,
+                       zero=2.0 * math.pi * corner.zero_ratio() * fc)
+        fc, margin = model.peaks()
+    if test:
+        model = Filter(taus, 2.0 * math.pi * corner.pole_ratio(test=True) * fc, corner, gains=gains,
+                       zero=2.0 * math.pi * corner.zero_ratio(test=True) * fc)
         fc, margin = model.peaks()
     return model, fc, margin
 
@@ -270,7 +313,7 @@ def circuit_sensitivities(model, fc, step=1e-4):
         for sign in (1.0, -1.0):
             gains = np.ones(ORDER)
             gains[index] = 1.0 + sign * step
-            moved = Filter(model.taus, model.pole, model.corner, gains=gains)
+            moved = Filter(model.taus, model.pole, model.corner, gains=gains, zero=model.zero)
             shifts.append(-moved.slope(centre) / curvature)
         result.append((shifts[0] - shifts[1]) / (2.0 * step))
     return np.array(result)
@@ -283,7 +326,7 @@ def jumps(model, fc, step=ROBUST_STEP):
         for sign in (1.0, -1.0):
             gains = np.ones(ORDER)
             gains[index] = 1.0 + sign * step
-            moved, _ = Filter(model.taus, model.pole, model.corner, gains=gains).peaks()
+            moved, _ = Filter(model.taus, model.pole, model.corner, gains=gains, zero=model.zero).peaks()
             largest = max(largest, abs(moved / fc - 1.0))
     return largest
 

@@ -14,9 +14,10 @@ from scipy import optimize, signal
 from golif import wavelet
 
 # Test-mode over normal-mode Marr centre frequency, taken once at the typical
-# corner from the transistors: tm_predict bench, typ, schematic netlists,
-# 311.22 Hz over 19.875 Hz (signoff sim signoff/golif.toml tm_predict --corner typ).
-RATIO = 15.659
+# corner from the transistors: tm_predict bench, typ, schematic OTA, switch array
+# and buffer with the extracted bias array, 310.64 Hz over 19.564 Hz
+# (signoff sim signoff/golif.toml tm_predict --corner typ --samples 0).
+RATIO = 15.879
 
 NOMINAL_HZ = 19.8
 SEARCH_BAND = (0.3, 3.0)

@@ -2,6 +2,7 @@
 # test_caps.py: MIM device sizes and the integrating capacitor arrays
 # ------------------------------------------------------------------------------
 import json
+import math
 import re
 import shlex
 from pathlib import Path
@@ -178,16 +179,33 @@ def test_committed_block_is_what_its_command_writes(tmp_path, capsys):
     assert regenerated == caps.FILTER.read_text(), "the capacitor block is stale; run make caps"
 
 
+def test_lead_resistors_put_every_zero_at_the_design_frequency():
+    # R_j C_j is the same for every cell, and the rppd length gives R_j
+    for picofarads in (17.154, 47.957, 250.08):
+        length = caps.lead_length_um(picofarads * 1e-12)
+        resistance = caps.LEAD_OHM_PER_UM * length + caps.LEAD_END_OHM
+        zero = 1.0 / (2.0 * math.pi * resistance * picofarads * 1e-12)
+        assert zero == pytest.approx(caps.ZERO_HZ, rel=1e-4)
+
+
+def test_lead_capacitance_of_the_kit_rppd():
+    # 0.484 pF for the 5235 um resistor of C7, from an AC run of the kit's rppd
+    # in series with C7's array against an ideal resistor (2.79% more admittance)
+    assert caps.lead_capacitance(5234.99) == pytest.approx(0.484e-12, rel=0.05)
+
+
 def test_committed_arrays_match_tau_times_gm():
     arguments = committed_command()
     gm = float(arguments[arguments.index("--gm-ns") + 1]) * 1e-9
     fc = float(arguments[arguments.index("--fc-hz") + 1])
     drawn = caps.drawn(caps.FILTER.read_text(), caps.kit_terms())
     for cell, _, target, _, _, _ in caps.design(gm, fc):
-        assert drawn[cell][2] == pytest.approx(target, rel=1e-3)
+        # the array and its lead resistor's capacitance to VSS make up tau_j g
+        lead = caps.lead_capacitance(caps.lead_length_um(target))
+        assert drawn[cell][2] + lead == pytest.approx(target, rel=1e-3)
 
 
-@pytest.mark.parametrize("damage", ["twice", "missing", "renamed", "resized", "gap"])
+@pytest.mark.parametrize("damage", ["twice", "missing", "renamed", "resized", "gap", "no lead", "lead astray"])
 def test_damaged_block_fails(damage):
     rows = caps.design(6.73e-9, 19.8, caps.COEFFICIENTS, TERMS)
     text = caps.section(rows, "command", TERMS)
@@ -196,11 +214,15 @@ def test_damaged_block_fails(damage):
     elif damage == "missing":
         text = text.replace(caps.END, "")
     elif damage == "renamed":
-        text = text.replace("xc3_1 X3", "xc3_1 X4")
+        text = text.replace("xc3_1 CT3", "xc3_1 CT4")
     elif damage == "resized":
-        text = text.replace("xc2_2 X2 VSS cap_cmim w=70u l=70u", "xc2_2 X2 VSS cap_cmim w=60u l=60u")
+        text = text.replace("xc2_2 CT2 VSS cap_cmim w=70u l=70u", "xc2_2 CT2 VSS cap_cmim w=60u l=60u")
+    elif damage == "no lead":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("xr5 "))
+    elif damage == "lead astray":
+        text = text.replace("xr6 X6 CT6", "xr6 X6 CT7")
     else:
-        text = text.replace("xc1_5 X1 VSS cap_cmim w=70u l=70u\n", "")
+        text = text.replace("xc1_5 CT1 VSS cap_cmim w=70u l=70u\n", "")
     with pytest.raises(ValueError):
         if damage == "twice":
             caps.replaced(text, "")

@@ -38,3 +38,13 @@ def test_report_lists_failures_and_misses():
     text, misses = crossings.report(results)
     assert len(misses) == 2
     assert "fc_hz 24 (missed)" in text and "run failed: Timestep too small" in text
+
+
+def test_figures_past_the_summary_line_come_from_the_logs(tmp_path):
+    # signoff sim's summary line ends in "and N more", so the run logs are read too
+    folder = tmp_path / "spec" / "bias_mirror" / "ss_1v08_0c"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Circuit: x\nratio_err_pct = -0.439477\ncompliance_pct = 0.22727\n"
+                                    "note = text\nratio_err_pct = 0.5\n")
+    found = crossings.logged(tmp_path)
+    assert found == {"ratio_err_pct": (-0.439477, 0.5), "compliance_pct": (0.22727, 0.22727)}

@@ -40,7 +40,7 @@ def test_committed_fit_meets_its_targets():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the committed base's RSS of the modelled "
-                   "filter's S_j is 5.56, above the published base's 4.92; the lower-RSS lever of "
+                   "filter's S_j is 5.61, above the published base's 4.92; the lower-RSS lever of "
                    "the OTA redesign was not reached, and the gm matching alone met fc_spread")
 def test_committed_fit_has_lower_rss_than_the_published_base():
     assert COMMITTED["sensitivity_rss"] < PUBLISHED_RSS

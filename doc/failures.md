@@ -101,3 +101,25 @@ On synthetic test-mode captures the tester refused most traces with 50 to 200 uV
 The tester now fits the nominal step response with a quadratic baseline to locate the response, check its polarity and shape (25% limit, against 13% on the worst mismatch sample and 44% or more for a Gaussian-mode response at any time scale) and check that the record holds it. The test-mode figure is the spectral peak of the derivative over the rest of the record with a tapered window, corrected by the same window's effect on the fitted shape, wherever noise moves that peak by less than 0.2%. On a noisier capture the fitted time scale stands. The noise estimate takes at least the quantisation step's share. Every transistor trace of the tm_predict bench reads, at the three corners and in all 30 typical mismatch samples, with errors of 0.011% at typ, 1.06% at slow_cold and 1.67% at fast_hot (`signoff sim signoff/golif.toml tm_predict --corner typ`, `slow_cold`, `fast_hot`, schematic).
 
 What remains: at 200 uV rms and 20 kHz the prediction's rms error is within 0.5%, but about one capture in six reads more than 0.5% off (a listed xfail in tests/test_tester.py), and no estimator can do better with the step time unknown. On the typical transistor trace the fitted time scale reads 1.2% above the spectral peak (314.91 against 311.16 Hz, tm_predict bench, typ, schematic), so a noisy capture of a real part carries that difference.
+
+## 23 OTA redesign for gm matching, and test-mode ringing
+
+The first OTA's split and mirror devices gave about 1.8% of gm a cell, where the 3% f_c spread needs 0.6% or less. The redesign keeps the PMOS input pair in weak inversion and the 5:1 split, and takes three of the levers of the review: a 6:1 NMOS split of 1230 um2 units on side A, an NMOS turn-around at the whole side current followed by a 6:1 PMOS split of 560 um2 units on side B, and `make fit` taking each corner's measured excess phase, gain and input link from the ota bench, so that the lower poles of the larger devices are designed into the base. The lower-RSS base was not reached: the committed base has an RSS of S_j of 5.61 (listed as a miss in tests/test_fit.py). The split devices sit at IC 0.26 in test mode, not 0.1: a wider device at the same area would need a level shift of the NMOS diodes, whose gate sits only 29 mV above VSS at typ (ota bench, diode_a_mv_normal). At typ the OTA gives 6.47 nS, 16.07 times that in test mode, and 4.86 nA of supply (ota bench, typ, schematic).
+
+The test-mode filter then rang at 525 Hz with an envelope that hardly decayed, and the tester refused the trace (shape error 41% at typ, 45% on typical sample 1; tm_predict bench, schematic OTA, extracted bias array). The mirror nodes' pole rises only about five times between the modes, not sixteen: at 20 Hz in normal mode the OTA lags 2.32 degrees, at 320 Hz in test mode 7.26 degrees (ota bench, typ), because the gate capacitance of the long devices grows as their inversion level goes from 0.016 to 0.26, and their gm/I falls to 0.874 of its normal-mode value. The high-Q pole pair of the base near 1.6 f_c loses its damping with that lag. The fit did not show it: its model placed the test-mode pole at its ratio to the test-mode model's own peak, which the ringing pair had taken over, so the pole moved up with the ringing and the model reported a 24% shape error. A tester template taken from that model was tried and read a 59% shape error; it was reverted. The model now places the test-mode pole at its ratio to the normal-mode f_c, where it shows the ringing (80% shape error at typ), and entry 26 gives the fix.
+
+## 24 gm matching on the extracted bias array
+
+With the extracted bias array in the filter, the gm sigma/mean of cells 5 and 7 read 0.530% and 0.509% against 0.5% over 30 typical samples (ota_match, schematic OTA; CI run of commit aaced6c), and the other five cells 0.33% to 0.50%. With the schematic bias array's own draws the same cells read 0.377% and 0.359%. The cause was not established. With 30 samples a sigma is known to about 13% (one standard error), and the extracted array draws its mismatch unit by unit where the schematic draws one multi-finger device for each output, so the two sets of draws are not the same samples. Both rows stay pending.
+
+## 25 Operating points of the mismatch samples
+
+With the pseudo-transient operating point stepping at 100 us, typical mismatch sample 15 of ac_marr stopped with "timestep too small" in CI, so fc_spread gave no value. By hand on that sample (op_check deck with the mismatch libraries and seed 15): skipping gmin stepping settled normal mode but failed in test mode, as it did on sample 6; adding source stepping ended 2.84 mV from the power-up state, a false state; a 50 us step settled sample 15 but failed on sample 6. Gmin stepping fails on every sample and only the pseudo-transient that follows it finds the state. With a 20 us step all 30 typical samples settled within 0.28 mV of the power-up transient in both modes (op_check, each sample run by hand), and ac_marr gave f_c on all 30 (sigma/mean 0.0280; signoff sim signoff/golif.toml ac_marr --corner typ --samples 30, before the lead resistors of entry 26). op_check then read 0.108 mV at slow_cold and 0.395 mV at fast_hot.
+
+## 26 Lead resistors against the test-mode ringing
+
+Each integrating capacitor now hangs from its node through an rppd resistor R_j = tau_z / C_j, so every integrator has a zero at 3450 Hz (make caps writes both). Its lead grows with frequency as the OTA's lag does: 0.33 degrees at 20 Hz and 5.30 degrees at 320 Hz (lead bench, typ), which leaves about 2.0 degrees of net excess phase in both modes at typ. In test mode the ringing is gone: the tester's shape error at typ fell from 41% to 5.0% (tm_predict, typ, with the base fitted before the lead). rppd was taken over rhigh, whose sheet spreads 25% over the corners and drifts -2300 ppm/K; with rppd the zero moves from 2865 Hz at slow_cold to 4225 Hz at fast_hot (lead bench).
+
+The first netlist left out the rppd's own capacitance to VSS, 0.50 pF on the 5.2 mm resistor of C7 (2.8% of C7), and the Marr L2 error at typ read 17.1% against 12.8% with ideal resistors of the same values (impulse_marr, typ). golif/caps.py now draws each array smaller by its resistor's capacitance.
+
+What stays: the test-mode over normal-mode f_c ratio moves over the corners. Before the refit with the measured leads, it was 15.93 at typ, 14.71 at slow_cold and 17.01 at fast_hot (tm_predict, schematic OTA, extracted bias array), so a tester ratio taken at typ reads 7.7% low at slow_cold and 6.8% high at fast_hot, against 4%. About half of it is the OTA's test-mode over normal-mode gm, 15.49 at slow_cold and 16.73 at fast_hot against 16.07 at typ (ota bench, schematic), which follows the ratio devices' inversion level in test mode (finding 12 of the review). The other half is the difference between the modes' net excess phase, which the lead's spread and the OTA's own spread over the corners move in the same direction. Bringing the ratio devices to inversion level 0.1 in test mode, with a level shift for the NMOS diodes, is the next attempt.
