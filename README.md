@@ -53,14 +53,18 @@ Each block is one hand-written SPICE subcircuit in netlist/, sized from gm/ID ta
 | Output buffer | golif_buf.spice | VDD VSS IN OUT TAIL |
 | Filter | golif_filter.spice | VDD VSS VIN VCM IPTAT SEL_G SEL_M TM VOUT |
 
-The integrating capacitors are arrays of 70 um cap_cmim units with at most one partial unit each (`make caps`), because the kit's rule MIM.g allows 5625 um2 a device. They hold 571.7 pF in 0.381 mm2 of MIM (0.389 mm2 with the bias and buffer capacitors), which exceeds the kit's recommended 0.175 mm2 a chip (MIM.gR) because the specification's 2 nA tail floor sets their size.
+The integrating capacitors are arrays of 70 um cap_cmim units with at most one partial unit each (`make caps`), because the kit's rule MIM.g allows 5625 um2 a device. They hold 560.9 pF in 0.3734 mm2 of MIM (0.3897 mm2 with the bias and buffer capacitors, `make caps`), which exceeds the kit's recommended 0.175 mm2 a chip (MIM.gR) because the specification's 2 nA tail floor sets their size. Each array hangs from its integrator's node through an rppd lead resistor that puts a zero at 3.45 kHz, so that the test-mode filter keeps the damping of the normal-mode one (design failures, entry 26).
+
+The bias mirror array is drawn: `make layout` writes build/layout/golif_bias.gds from layout/golif_bias.py, and signoff/bias_array.toml runs the kit's DRC, LVS and extraction on it. Every filter bench simulates the extracted array (capacitance only); the OTA, the numerator switch array, the buffer and the capacitors are simulated from their schematic netlists.
+
+![Bias mirror array](doc/figures/golif_bias.png)
 
 ## Tools
 
 The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
-- ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`.
+- ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`. The kit on this machine is IHP-Open-PDK with no release tag; its change log opens with "[Unreleased] - 2024-10-14".
 - Python 3.11 with the packages of requirements.txt.
 
 ## Use
@@ -78,11 +82,14 @@ The tests run with `make test`. The other commands are listed in the following t
 |---|---|
 | `make fit` | Searches the denominator and delay, and writes golif/coefficients.json |
 | `make typ` | Impulse responses of both modes at typ, and doc/figures/impulse_typ.png |
-| `make tester TRACE=cap.csv` | Predicted normal-mode f_c and PASS or FAIL from a test-mode capture |
+| `make tester` | Predicted normal-mode f_c and PASS or FAIL from a test-mode capture; TRACE defaults to the committed synthetic capture tests/cases/tester_step_typ.csv, and `make tester TRACE=capture.csv` reads another |
 | `make gmid` | gm/ID tables of sg13_lv NMOS and PMOS at the three corners, in build/gmid |
 | `make cases` | The synthetic ECG and tester traces in tests/cases |
 | `make signoff` | `signoff run signoff/golif.toml` |
-| `make layout`, `make model`, `make sweeps` | Not built yet |
+| `make caps` | The capacitor arrays and lead resistors of netlist/golif_filter.spice from the fit and GM_NS |
+| `make layout` | The bias mirror array's GDS in build/layout; `make layout-figure` also writes doc/figures/golif_bias.png |
+| `make crossings` | Each block's shortest bench at the crossing corners, into runs/crossings.md |
+| `make model`, `make sweeps` | Not built yet |
 
 The tester reads VOUT in Marr mode with TM = 1 after a 10 mV step on VIN, as a CSV of time (s) and VOUT (V) with one header line and any '#' lines above it. It is specified for a capture sampled at 20 kHz or faster for 20 ms after the step, with up to 200 uV rms of noise, 12-bit quantisation over 1.2 V and up to 1 mV of baseline drift. A fit of the nominal Marr step response locates the response, removes the baseline and rejects an inverted, truncated or Gaussian-mode trace. On a quiet capture the test-mode centre frequency is the spectral peak of the derivative, and on a noisy one the fitted time scale stands. At the capture limits the fit's sigma is 0.35 to 0.47% (the bound for any estimator when the step time is unknown), so the rms error of the prediction is 0.41% and about one capture in six reads more than 0.5% off (`python3 -m golif.tester_cases --spread`, 120 synthetic captures that are not committed). On the typical transistor trace the fitted time scale reads 1.2% above the spectral peak (tm_predict bench, typ, schematic), and a noisy capture of a real part carries that difference. The tester exits 0 for a pass, 1 for a readable part outside 17.71 to 22.08 Hz, and 2 for a trace it can't read, each with its reason.
 

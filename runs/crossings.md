@@ -10,10 +10,10 @@ Each block's shortest bench was run once on the schematic netlists at the corner
 | ota | ff_1v08_70c | gm_ns_normal 5.792, gm_ratio 16.92, gain_db_normal 42.06 | `signoff sim runs/crossings.toml ota --corner ff_1v08_70c --out build/crossings/ota.ff_1v08_70c` |
 | ota | ss_cap_bcs | gm_ns_normal 6.911, gm_ratio 15.49, gain_db_normal 49.56 | `signoff sim runs/crossings.toml ota --corner ss_cap_bcs --out build/crossings/ota.ss_cap_bcs` |
 | ota | ff_cap_wcs | gm_ns_normal 5.859, gm_ratio 16.73, gain_db_normal 41.56 | `signoff sim runs/crossings.toml ota --corner ff_cap_wcs --out build/crossings/ota.ff_cap_wcs` |
-| bias_mirror | ss_1v08_0c | run failed: no figure ratio_err_pct, compliance_pct in: iptat_normal=7.2804e-09, iptat_test=7.2804e-09, vi_normal=0.40151, vi_test=0.19356, vsw_normal=0.40162, idd_normal=-3.4321e-08, idd_test=-4.3715e-07, iss_normal=9.2241e-10, iss_test=1.476e-08, t1_norm | `signoff sim runs/crossings.toml bias_mirror --corner ss_1v08_0c --out build/crossings/bias_mirror.ss_1v08_0c` |
-| bias_mirror | ff_1v08_70c | run failed: no figure ratio_err_pct, compliance_pct in: iptat_normal=9.1461e-09, iptat_test=9.1461e-09, vi_normal=0.76569, vi_test=0.48329, vsw_normal=0.76678, idd_normal=-4.6439e-08, idd_test=-5.5036e-07, iss_normal=3.6457e-09, iss_test=2.0427e-08, t1_nor | `signoff sim runs/crossings.toml bias_mirror --corner ff_1v08_70c --out build/crossings/bias_mirror.ff_1v08_70c` |
-| bias_mirror | ss_cap_bcs | run failed: no figure ratio_err_pct, compliance_pct in: iptat_normal=7.2804e-09, iptat_test=7.2804e-09, vi_normal=0.40151, vi_test=0.19356, vsw_normal=0.40163, idd_normal=-3.4321e-08, idd_test=-4.3715e-07, iss_normal=9.2227e-10, iss_test=1.476e-08, t1_norm | `signoff sim runs/crossings.toml bias_mirror --corner ss_cap_bcs --out build/crossings/bias_mirror.ss_cap_bcs` |
-| bias_mirror | ff_cap_wcs | run failed: no figure ratio_err_pct, compliance_pct in: iptat_normal=9.1461e-09, iptat_test=9.1461e-09, vi_normal=1.0296, vi_test=0.72424, vsw_normal=1.032, idd_normal=-4.7225e-08, idd_test=-5.5252e-07, iss_normal=3.4897e-09, iss_test=2.3329e-08, t1_normal | `signoff sim runs/crossings.toml bias_mirror --corner ff_cap_wcs --out build/crossings/bias_mirror.ff_cap_wcs` |
+| bias_mirror | ss_1v08_0c | ratio_err_pct -0.4395, compliance_pct 0.2273 | `signoff sim runs/crossings.toml bias_mirror --corner ss_1v08_0c --out build/crossings/bias_mirror.ss_1v08_0c` |
+| bias_mirror | ff_1v08_70c | ratio_err_pct -2.283 (missed), compliance_pct 1.273 | `signoff sim runs/crossings.toml bias_mirror --corner ff_1v08_70c --out build/crossings/bias_mirror.ff_1v08_70c` |
+| bias_mirror | ss_cap_bcs | ratio_err_pct -0.4405, compliance_pct 0.2273 | `signoff sim runs/crossings.toml bias_mirror --corner ss_cap_bcs --out build/crossings/bias_mirror.ss_cap_bcs` |
+| bias_mirror | ff_cap_wcs | ratio_err_pct -3.877 (missed), compliance_pct 1.582 | `signoff sim runs/crossings.toml bias_mirror --corner ff_cap_wcs --out build/crossings/bias_mirror.ff_cap_wcs` |
 | bias_loop | ss_1v08_0c | pm_deg 66.25 | `signoff sim runs/crossings.toml bias_loop --corner ss_1v08_0c --out build/crossings/bias_loop.ss_1v08_0c` |
 | bias_loop | ff_1v08_70c | pm_deg 71.49 | `signoff sim runs/crossings.toml bias_loop --corner ff_1v08_70c --out build/crossings/bias_loop.ff_1v08_70c` |
 | bias_loop | ss_cap_bcs | pm_deg 66.78 | `signoff sim runs/crossings.toml bias_loop --corner ss_cap_bcs --out build/crossings/bias_loop.ss_cap_bcs` |
@@ -26,17 +26,15 @@ Each block's shortest bench was run once on the schematic netlists at the corner
 | buffer_loop | ff_1v08_70c | pm_deg 89.16 | `signoff sim runs/crossings.toml buffer_loop --corner ff_1v08_70c --out build/crossings/buffer_loop.ff_1v08_70c` |
 | buffer_loop | ss_cap_bcs | pm_deg 89.35 | `signoff sim runs/crossings.toml buffer_loop --corner ss_cap_bcs --out build/crossings/buffer_loop.ss_cap_bcs` |
 | buffer_loop | ff_cap_wcs | pm_deg 90.5 | `signoff sim runs/crossings.toml buffer_loop --corner ff_cap_wcs --out build/crossings/buffer_loop.ff_cap_wcs` |
-| ac_marr | ss_1v08_0c | fc_hz 21.51 | `signoff sim runs/crossings.toml ac_marr --corner ss_1v08_0c --out build/crossings/ac_marr.ss_1v08_0c` |
-| ac_marr | ff_1v08_70c | fc_hz 13.92 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ff_1v08_70c --out build/crossings/ac_marr.ff_1v08_70c` |
-| ac_marr | ss_cap_bcs | fc_hz 24.06 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ss_cap_bcs --out build/crossings/ac_marr.ss_cap_bcs` |
-| ac_marr | ff_cap_wcs | fc_hz 15.96 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ff_cap_wcs --out build/crossings/ac_marr.ff_cap_wcs` |
+| ac_marr | ss_1v08_0c | fc_hz 21.5 | `signoff sim runs/crossings.toml ac_marr --corner ss_1v08_0c --out build/crossings/ac_marr.ss_1v08_0c` |
+| ac_marr | ff_1v08_70c | fc_hz 13.91 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ff_1v08_70c --out build/crossings/ac_marr.ff_1v08_70c` |
+| ac_marr | ss_cap_bcs | fc_hz 24.12 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ss_cap_bcs --out build/crossings/ac_marr.ss_cap_bcs` |
+| ac_marr | ff_cap_wcs | fc_hz 15.93 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ff_cap_wcs --out build/crossings/ac_marr.ff_cap_wcs` |
 
 ## Misses
 
-- bias_mirror at ss_1v08_0c: run failed: no figure ratio_err_pct, compliance_pct in: iptat_normal=7.2804e-09, iptat_test=7.2804e-09, vi_normal=0.40151, vi_test=0.19356, vsw_normal=0.40162, idd_normal=-3.4321e-08, idd_test=-4.3715e-07, iss_normal=9.2241e-10, iss_test=1.476e-08, t1_norm
-- bias_mirror at ff_1v08_70c: run failed: no figure ratio_err_pct, compliance_pct in: iptat_normal=9.1461e-09, iptat_test=9.1461e-09, vi_normal=0.76569, vi_test=0.48329, vsw_normal=0.76678, idd_normal=-4.6439e-08, idd_test=-5.5036e-07, iss_normal=3.6457e-09, iss_test=2.0427e-08, t1_nor
-- bias_mirror at ss_cap_bcs: run failed: no figure ratio_err_pct, compliance_pct in: iptat_normal=7.2804e-09, iptat_test=7.2804e-09, vi_normal=0.40151, vi_test=0.19356, vsw_normal=0.40163, idd_normal=-3.4321e-08, idd_test=-4.3715e-07, iss_normal=9.2227e-10, iss_test=1.476e-08, t1_norm
-- bias_mirror at ff_cap_wcs: run failed: no figure ratio_err_pct, compliance_pct in: iptat_normal=9.1461e-09, iptat_test=9.1461e-09, vi_normal=1.0296, vi_test=0.72424, vsw_normal=1.032, idd_normal=-4.7225e-08, idd_test=-5.5252e-07, iss_normal=3.4897e-09, iss_test=2.3329e-08, t1_normal
-- ac_marr at ff_1v08_70c: fc_hz 13.92 (missed)
-- ac_marr at ss_cap_bcs: fc_hz 24.06 (missed)
-- ac_marr at ff_cap_wcs: fc_hz 15.96 (missed)
+- bias_mirror at ff_1v08_70c: ratio_err_pct -2.283 (missed), compliance_pct 1.273
+- bias_mirror at ff_cap_wcs: ratio_err_pct -3.877 (missed), compliance_pct 1.582
+- ac_marr at ff_1v08_70c: fc_hz 13.91 (missed)
+- ac_marr at ss_cap_bcs: fc_hz 24.12 (missed)
+- ac_marr at ff_cap_wcs: fc_hz 15.93 (missed)
