@@ -40,7 +40,7 @@ def main():
         ideal = wavelet.reference(mode, time, delay, wavelet.F_PSI_MARR / fc)
         print(f"{mode:5s}  f_c {fc:.3f} Hz  L2 error {error:.2f} %  delay {1e3 * delay:.1f} ms")
 
-        axis.plot(1e3 * time, response / np.linalg.norm(response), label="schematic netlists, typ")
+        axis.plot(1e3 * time, response / np.linalg.norm(response), label="schematic cells, extracted bias array, typ")
         axis.plot(1e3 * time, ideal / np.linalg.norm(ideal), "--", label="ideal wavelet")
         axis.set_xlim(0, 200)
         axis.set_xlabel("time (ms)")
