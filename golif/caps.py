@@ -34,7 +34,7 @@ UNIT_SIDE_UM = 70.0
 # rppd, whose sheet spreads 10% over the corners and drifts 170 ppm/K, where
 # rhigh spreads 25% and drifts -2300 ppm/K. R = 507.81 Ohm/um l + 140 Ohm for
 # w = 0.5 um, from an operating point of the kit's rppd at typ (l = 100 um to
-# 5 mm). The lead bench measures the zero at each corner.
+# 5 mm). bench/lead.spice measures the zero's phase advance at each corner.
 ZERO_HZ = 3450.0
 LEAD_WIDTH_UM = 0.5
 LEAD_OHM_PER_UM = 507.81
@@ -124,9 +124,8 @@ def lead_length_um(capacitance, zero_hz=ZERO_HZ):
 
 def lead_capacitance(length_um, width_um=LEAD_WIDTH_UM):
     """Both ends' capacitance of the kit's rppd to its body: ca a + cp p on each end."""
-    effective = length_um
-    area = 0.5 * (effective + LEAD_HEAD_UM) * width_um
-    perimeter = effective + LEAD_HEAD_UM + width_um
+    area = 0.5 * (length_um + LEAD_HEAD_UM) * width_um
+    perimeter = length_um + LEAD_HEAD_UM + width_um
     return 2.0 * (LEAD_AREA_F_PER_UM2 * area + LEAD_EDGE_F_PER_UM * perimeter)
 
 

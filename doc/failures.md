@@ -114,14 +114,14 @@ With the extracted bias array in the filter, the gm sigma/mean of cells 5 and 7 
 
 ## 25 Operating points of the mismatch samples
 
-With the pseudo-transient operating point stepping at 100 us, typical mismatch sample 15 of ac_marr stopped with "timestep too small" in CI, so fc_spread gave no value. By hand on that sample (op_check deck with the mismatch libraries and seed 15): skipping gmin stepping settled normal mode but failed in test mode, as it did on sample 6; adding source stepping ended 2.84 mV from the power-up state, a false state; a 50 us step settled sample 15 but failed on sample 6. Gmin stepping fails on every sample and only the pseudo-transient that follows it finds the state. With a 20 us step all 30 typical samples settled within 0.28 mV of the power-up transient in both modes (op_check, each sample run by hand), and ac_marr gave f_c on all 30 (sigma/mean 0.0280; signoff sim signoff/golif.toml ac_marr --corner typ --samples 30, before the lead resistors of entry 26). op_check then read 0.108 mV at slow_cold and 0.395 mV at fast_hot.
+With the pseudo-transient operating point stepping at 100 us, typical mismatch sample 15 of ac_marr stopped with "timestep too small" in CI, so fc_spread gave no value. By hand on that sample (op_check deck with the mismatch libraries and seed 15): skipping gmin stepping settled normal mode but failed in test mode, as it did on sample 6; adding source stepping ended 2.84 mV from the power-up state, a false state; a 50 us step settled sample 15 but failed on sample 6. Gmin stepping fails on every sample and only the pseudo-transient that follows it finds the state. With a 20 us step all 30 typical samples settled within 0.28 mV of the power-up transient in both modes (op_check, each sample run by hand), and ac_marr gave f_c on all 30 (sigma/mean 0.0280; signoff sim signoff/golif.toml ac_marr --corner typ --samples 30, before the series resistors of entry 26). op_check then read 0.108 mV at slow_cold and 0.395 mV at fast_hot.
 
 ## 26 Lead resistors against the test-mode ringing
 
-Each integrating capacitor now hangs from its node through an rppd resistor R_j = tau_z / C_j, so every integrator has a zero at 3450 Hz (make caps writes both). Its lead grows with frequency as the OTA's lag does: 0.33 degrees at 20 Hz and 5.30 degrees at 320 Hz (lead bench, typ), which leaves about 2.0 degrees of net excess phase in both modes at typ. In test mode the ringing is gone: the tester's shape error at typ fell from 41% to 5.0% (tm_predict, typ, with the base fitted before the lead). rppd was taken over rhigh, whose sheet spreads 25% over the corners and drifts -2300 ppm/K; with rppd the zero moves from 2865 Hz at slow_cold to 4225 Hz at fast_hot (lead bench).
+Each integrating capacitor now hangs from its node through an rppd resistor R_j = tau_z / C_j, so every integrator has a zero at 3450 Hz (make caps writes both). Its phase advance grows with frequency as the OTA's lag does: 0.33 degrees at 20 Hz and 5.30 degrees at 320 Hz (bench/lead.spice, typ), which leaves about 2.0 degrees of net excess phase in both modes at typ. In test mode the ringing is gone: the tester's shape error at typ fell from 41% to 5.0% (tm_predict, typ, with the base fitted before the resistors). rppd was taken over rhigh, whose sheet spreads 25% over the corners and drifts -2300 ppm/K; with rppd the zero moves from 2865 Hz at slow_cold to 4225 Hz at fast_hot (bench/lead.spice).
 
 The first netlist left out the rppd's own capacitance to VSS, 0.50 pF on the 5.2 mm resistor of C7 (2.8% of C7), and the Marr L2 error at typ read 17.1% against 12.8% with ideal resistors of the same values (impulse_marr, typ). golif/caps.py now draws each array smaller by its resistor's capacitance.
 
-The fit was rerun with the rppd leads of each corner (lead bench), and the arrays and the tester ratio follow it. Marr L2 error 12.78% at typ, 13.34% at slow_cold and 13.66% at fast_hot (impulse_marr); fc_spread 0.0281 over 30 typical samples (ac_marr); tester shape error 4.95% at typ, and the prediction within 2.56% in all 30 typical samples (tm_predict, worst sample 17). All are from the schematic OTA, switch array and buffer with the extracted bias array.
+The fit was rerun with the rppd leads of each corner (bench/lead.spice), and the arrays and the tester ratio follow it. Marr L2 error 12.78% at typ, 13.34% at slow_cold and 13.66% at fast_hot (impulse_marr); fc_spread 0.0281 over 30 typical samples (ac_marr); tester shape error 4.95% at typ, and the prediction within 2.56% in all 30 typical samples (tm_predict, worst sample 17). All are from the schematic OTA, switch array and buffer with the extracted bias array.
 
-What stays: the test-mode over normal-mode f_c ratio moves over the corners: 15.879 at typ, 14.651 at slow_cold and 17.03 at fast_hot (tm_predict), so the tester, whose ratio is taken at typ, reads 7.73% low at slow_cold and 7.25% high at fast_hot, against 4%. This is the first recorded attempt at the corners. About half of it is the OTA's test-mode over normal-mode gm, 15.49 at slow_cold and 16.73 at fast_hot against 16.07 at typ (ota bench, schematic), which follows the ratio devices' inversion level in test mode (finding 12 of the review). The other half is the difference between the modes' net excess phase, which the lead's spread and the OTA's own spread over the corners move in the same direction. Bringing the ratio devices to inversion level 0.1 in test mode, with a level shift for the NMOS diodes, is the next attempt.
+What stays: the test-mode over normal-mode f_c ratio moves over the corners: 15.879 at typ, 14.651 at slow_cold and 17.03 at fast_hot (tm_predict), so the tester, whose ratio is taken at typ, reads 7.73% low at slow_cold and 7.25% high at fast_hot, against 4%. This is the first recorded attempt at the corners. About half of it is the OTA's test-mode over normal-mode gm, 15.49 at slow_cold and 16.73 at fast_hot against 16.07 at typ (ota bench, schematic), which follows the ratio devices' inversion level in test mode (finding 12 of the review). The other half is the difference between the modes' net excess phase, which the resistors' spread and the OTA's own spread over the corners move in the same direction. Bringing the ratio devices to inversion level 0.1 in test mode, with a level shift for the NMOS diodes, is the next attempt.
