@@ -79,7 +79,7 @@ The landed first circuit was reviewed as at a design review, and findings 11 to 
      - Covered by
    * - 11. Centre-frequency spread set by the split and mirror devices: about 1.8% of gm a cell, 9 to 16% of f_c with the base's sensitivities (fc_spread 0.098).
      - Serious
-     - OTA redesigned (design failures, entry 23): a 6:1 NMOS split of 1230 um2 units, an NMOS turn-around at the whole side current and a 6:1 PMOS split of 560 um2 units, with the fit taking each corner's measured excess phase. The lower-RSS base was not reached (RSS of S_j 5.61, a listed miss in the fit tests). Cells 5 and 7 read just above 0.5% with the extracted array and stay pending (entry 24).
+     - OTA redesigned (design failures, entry 23): a 6:1 NMOS split of 1477 um2 units, an NMOS turn-around at the whole side current and a 6:1 PMOS split of 560 um2 units, with the fit taking each corner's measured excess phase. The lower-RSS base was not reached (RSS of S_j 5.61, a listed miss in the fit tests). Cells 5 and 7 read just above 0.5% with the extracted array and stay pending (entry 24).
      - fc_spread over 30 typical samples; the rows ota_gm1_sigma to ota_gm7_sigma on the ota_match bench.
    * - 12. Test-mode prediction follows the inversion level of the ratio devices: their gm/I in test mode is 0.67 to 0.70 of its normal value (8 of 29 samples over 4%).
      - Serious

@@ -32,6 +32,8 @@ class Corner:
     test_phase_deg: float
     lead_deg: float = 0.0
     test_lead_deg: float = 0.0
+    test_gm_ratio: float = 16.0
+    test_bias_ratio: float = 1.0
 
     def pole_ratio(self, test=False):
         """f_p / f_c of the single pole that gives the measured excess phase at f_c (16 f_c in test mode)."""
@@ -59,12 +61,14 @@ class Corner:
 # 320 Hz. gin_ps is gate tunnelling through the input pair's gate-source
 # overlap, which joins each integrator's inputs X_(j-1) and X7. The leads are
 # those of the capacitors' series resistors at 20 and 320 Hz (signoff sim
-# signoff/golif.toml lead --corner CORNER).
+# signoff/golif.toml lead --corner CORNER). gm_ratio is the ota bench's
+# test-mode over normal-mode gm, bias_ratio the bias array's test-mode over
+# normal-mode current over sixteen (bias_mirror, extracted array).
 CORNERS = {
-    #                      phase  phase_ga  gain   gain_ga  gin_ps  gm_ns  phase_test  lead     lead_test
-    "typ":       Corner(2.32,  3.41,     50.5,  46.6,    2.75,   6.47,  7.26,       0.33209, 5.2992),
-    "slow_cold": Corner(3.16,  6.34,     49.6,  48.6,    0.67,   6.91,  7.49,       0.40002, 6.3747),
-    "fast_hot":  Corner(0.96,  1.04,     41.6,  34.4,    13.29,  5.86,  6.87,       0.27124, 4.3325),
+    #                      phase  phase_ga  gain   gain_ga  gin_ps  gm_ns  phase_test  lead     lead_test  gm_ratio  bias_ratio
+    "typ":       Corner(2.32,  3.41,     50.5,  46.6,    2.75,   6.47,  7.26,       0.33209, 5.2992,    16.067,   0.99410),
+    "slow_cold": Corner(3.16,  6.34,     49.6,  48.6,    0.67,   6.91,  7.49,       0.40002, 6.3747,    15.490,   0.99559),
+    "fast_hot":  Corner(0.96,  1.04,     41.6,  34.4,    13.29,  5.86,  6.87,       0.27124, 4.3325,    16.733,   0.96873),
 }
 NOMINAL = "typ"
 GA_RATIO = 0.4
@@ -90,6 +94,13 @@ TEST_PERIODS = 0.020 * 15.66 * 19.8
 TEST_TAIL_SHARE = 0.003
 TEST_SHAPE_PCT = 35.0
 TEST_WEIGHT = 2.0
+
+# The tester takes one test-mode over normal-mode ratio, measured at typ, so
+# the ratio's move over the corners is the prediction error there. The search
+# can weigh it (--ratio-weight), but the committed base leaves it out, because
+# the bases that it finds hold the move near 6% and lift Marr at fast_hot.
+RATIO_CAP_PCT = 1.0
+RATIO_WEIGHT = 0.0
 
 # pole bounds in the unit of time where a = 1 (three pairs and one real pole)
 BOUNDS = [(-1.5, -0.05), (0.05, 4.0)] * 3 + [(-2.0, -0.05)]
@@ -368,6 +379,18 @@ def slowest_test_corner():
     return max(CORNERS, key=lambda name: CORNERS[name].test_phase_deg)
 
 
+def test_ratio(taus, corner):
+    """Test-mode over normal-mode Marr f_c: the filter's own shift between the modes times the OTA's and the bias array's gm ratios."""
+    _, normal, _ = circuit(taus, corner)
+    _, test, _ = circuit(taus, corner, test=True)
+    return test / normal * corner.test_gm_ratio * corner.test_bias_ratio
+
+
+def ratio_spread(ratios):
+    """Largest move of the test-mode ratio from its typical value, in percent."""
+    return max(100.0 * abs(value / ratios[NOMINAL] - 1.0) for value in ratios.values())
+
+
 # ------------------------------------------------------------------------------
 # search
 # ------------------------------------------------------------------------------
@@ -383,6 +406,8 @@ def evaluate(coefficients):
         if name != NOMINAL:
             figures["l2"][name] = {mode: value[0] for mode, value in errors(coefficients, corner)[3].items()}
     figures["test"] = test_mode(coefficients, CORNERS[slowest_test_corner()])
+    taus = time_constants(coefficients)
+    figures["ratios"] = {name: test_ratio(taus, corner) for name, corner in CORNERS.items()}
     return figures
 
 
@@ -396,6 +421,8 @@ def cost(figures):
     tail, shape, test_margin = figures["test"]
     total += MARGIN_WEIGHT * max(0.0, PEAK_MARGIN_DB - test_margin)
     total += TEST_WEIGHT * (100.0 * max(0.0, tail - TEST_TAIL_SHARE) + max(0.0, shape - TEST_SHAPE_PCT) / 5.0)
+    if RATIO_WEIGHT:
+        total += RATIO_WEIGHT * max(0.0, ratio_spread(figures["ratios"]) - RATIO_CAP_PCT)
     return total
 
 
@@ -453,6 +480,8 @@ def report(parameters):
         "test_tail_share": tail,
         "test_shape_pct": shape,
         "test_peak_margin_db": test_margin,
+        "test_ratio_by_corner": figures["ratios"],
+        "test_ratio_spread_pct": ratio_spread(figures["ratios"]),
         "cost": cost(figures),
     }
 
@@ -470,16 +499,25 @@ def show(result):
     print(f"test mode          {result['test_corner']}, f_p/f_c {result['test_pole_ratio']:.1f}, energy in the "
           f"last tenth {100 * result['test_tail_share']:.2f} %, shape error {result['test_shape_pct']:.1f} %, "
           f"peak margin {result['test_peak_margin_db']:.2f} dB")
+    print("test-mode ratio    " + ", ".join(f"{name} {value:.3f}" for name, value in result["test_ratio_by_corner"].items())
+          + f", spread {result['test_ratio_spread_pct']:.2f} %")
     print("tau_j              " + " ".join(f"{value:.5g}" for value in result["taus"]))
 
 
 def main():
+    global RATIO_WEIGHT, RATIO_CAP_PCT
     parser = argparse.ArgumentParser(description="fit the Golif wavelet base")
     parser.add_argument("--out", default="golif/coefficients.json")
     parser.add_argument("--generations", type=int, default=GENERATIONS)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--ratio-weight", type=float, default=RATIO_WEIGHT)
+    parser.add_argument("--ratio-cap", type=float, default=RATIO_CAP_PCT, help="percent")
     arguments = parser.parse_args()
-    result = report(search(arguments.generations))
+    RATIO_WEIGHT, RATIO_CAP_PCT = arguments.ratio_weight, arguments.ratio_cap
+    result = report(search(arguments.generations, seed=arguments.seed))
     result["generations"] = arguments.generations
+    result["seed"] = arguments.seed
+    result["ratio_weight"] = RATIO_WEIGHT
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(json.dumps(result, indent=2) + "\n")
     show(result)

@@ -16,8 +16,8 @@ xmpb db INN TAIL TAIL sg13_lv_pmos w=3u l=1u
 * side A: NMOS 6:1 split to OUT
 * ------------------------------------------------------------------------------
 * Six units in diode connection and one to the output, each a self-cascode. The
-* lower device holds the gate area that sets the split's matching, 1230 um2 a
-* unit. Its W/L of 0.02 keeps IC near 0.26 in test mode, where wider poles
+* lower device holds the gate area that sets the split's matching, 1477 um2 a
+* unit. Its W/L of 0.025 keeps IC near 0.26 in test mode, where wider poles
 * would leave the test-mode loop unstable; the wide upper device lifts the lower
 * device's V_DS toward saturation.
 xmadl xad da  VSS VSS sg13_lv_nmos w=36.48u l=243u ng=6 $ six units of 6.08/243
@@ -30,7 +30,7 @@ xmaou OUT da  xao VSS sg13_lv_nmos w=8u     l=5u
 * ------------------------------------------------------------------------------
 * The turn-around carries the whole side current, so that no mirror sits at a
 * sixth of it. Its current density equals side A's diode group.
-xmbdl xbd db  VSS VSS sg13_lv_nmos w=24.32u l=162u ng=4 $ four fingers of 4.97/166, W/L 0.12
+xmbdl xbd db  VSS VSS sg13_lv_nmos w=24.32u l=162u ng=4 $ four fingers of 6.08/162, W/L 0.15
 xmbdu db  db  xbd VSS sg13_lv_nmos w=48u    l=5u   ng=6
 xmbol xbo db  VSS VSS sg13_lv_nmos w=24.32u l=162u ng=4
 xmbou dp  db  xbo VSS sg13_lv_nmos w=48u    l=5u   ng=6

@@ -169,3 +169,27 @@ def test_fit_check_refuses_a_better_fresh_fit(tmp_path):
     path = tmp_path / "better.json"
     path.write_text(json.dumps(better))
     assert fit_check.main(COMMITTED_PATH, str(path)) == 1
+
+
+# ------------------------------------------------------------------------------
+# test-mode ratio over the corners
+# ------------------------------------------------------------------------------
+def test_ratio_of_ideal_integrators_is_the_gm_ratio():
+    taus = fit.time_constants(PUBLISHED)
+    corner = fit.Corner(1e-4, 1e-4, 300.0, 300.0, 0.0, 6.5, 1e-4, test_gm_ratio=15.0, test_bias_ratio=0.98)
+    assert fit.test_ratio(taus, corner) == pytest.approx(15.0 * 0.98, rel=1e-4)
+
+
+def test_ratio_follows_a_lag_that_differs_between_modes():
+    taus = fit.time_constants(PUBLISHED)
+    equal = fit.Corner(2.0, 2.0, 300.0, 300.0, 0.0, 6.5, 2.0)
+    unequal = fit.Corner(2.0, 2.0, 300.0, 300.0, 0.0, 6.5, 4.0)
+    assert fit.test_ratio(taus, equal) == pytest.approx(16.0, rel=2e-3)
+    assert abs(fit.test_ratio(taus, unequal) / 16.0 - 1.0) > 0.01
+
+
+def test_ratio_spread_takes_the_worst_side_in_either_order():
+    assert fit.ratio_spread({"typ": 16.0, "slow_cold": 15.2, "fast_hot": 16.4}) == pytest.approx(5.0)
+    assert fit.ratio_spread({"typ": 16.0, "slow_cold": 16.4, "fast_hot": 15.2}) == pytest.approx(5.0)
+    with pytest.raises(KeyError):
+        fit.ratio_spread({"slow_cold": 16.0})

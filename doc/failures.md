@@ -104,13 +104,15 @@ What remains: at 200 uV rms and 20 kHz the prediction's rms error is within 0.5%
 
 ## 23 OTA redesign for gm matching, and test-mode ringing
 
-The first OTA's split and mirror devices gave about 1.8% of gm a cell, where the 3% f_c spread needs 0.6% or less. The redesign keeps the PMOS input pair in weak inversion and the 5:1 split, and takes three of the levers of the review: a 6:1 NMOS split of 1230 um2 units on side A, an NMOS turn-around at the whole side current followed by a 6:1 PMOS split of 560 um2 units on side B, and `make fit` taking each corner's measured excess phase, gain and input link from the ota bench, so that the lower poles of the larger devices are designed into the base. The lower-RSS base was not reached: the committed base has an RSS of S_j of 5.61 (listed as a miss in tests/test_fit.py). The split devices sit at IC 0.26 in test mode, not 0.1: a wider device at the same area would need a level shift of the NMOS diodes, whose gate sits only 29 mV above VSS at typ (ota bench, diode_a_mv_normal). At typ the OTA gives 6.47 nS, 16.07 times that in test mode, and 4.86 nA of supply (ota bench, typ, schematic).
+The first OTA's split and mirror devices gave about 1.8% of gm a cell, where the 3% f_c spread needs 0.6% or less. The redesign keeps the PMOS input pair in weak inversion and the 5:1 split, and takes three of the levers of the review: a 6:1 NMOS split of 1477 um2 units on side A, an NMOS turn-around at the whole side current followed by a 6:1 PMOS split of 560 um2 units on side B, and `make fit` taking each corner's measured excess phase, gain and input link from the ota bench, so that the lower poles of the larger devices are designed into the base. The lower-RSS base was not reached: the committed base has an RSS of S_j of 5.61 (listed as a miss in tests/test_fit.py). The split devices sit at IC 0.26 in test mode, not 0.1: a wider device at the same area would need a level shift of the NMOS diodes, whose gate sits only 29 mV above VSS at typ (ota bench, diode_a_mv_normal). At typ the OTA gives 6.47 nS, 16.07 times that in test mode, and 4.86 nA of supply (ota bench, typ, schematic).
 
 The test-mode filter then rang at 525 Hz with an envelope that hardly decayed, and the tester refused the trace (shape error 41% at typ, 45% on typical sample 1; tm_predict bench, schematic OTA, extracted bias array). The mirror nodes' pole rises only about five times between the modes, not sixteen: at 20 Hz in normal mode the OTA lags 2.32 degrees, at 320 Hz in test mode 7.26 degrees (ota bench, typ), because the gate capacitance of the long devices grows as their inversion level goes from 0.016 to 0.26, and their gm/I falls to 0.874 of its normal-mode value. The high-Q pole pair of the base near 1.6 f_c loses its damping with that lag. The fit did not show it: its model placed the test-mode pole at its ratio to the test-mode model's own peak, which the ringing pair had taken over, so the pole moved up with the ringing and the model reported a 24% shape error. A tester template taken from that model was tried and read a 59% shape error; it was reverted. The model now places the test-mode pole at its ratio to the normal-mode f_c, where it shows the ringing (80% shape error at typ), and entry 26 gives the fix.
 
 ## 24 gm matching on the extracted bias array
 
-With the extracted bias array in the filter, the gm sigma/mean of cells 5 and 7 read 0.530% and 0.509% against 0.5% over 30 typical samples (ota_match, schematic OTA; CI run of commit aaced6c), and the other five cells 0.33% to 0.50%. With the schematic bias array's own draws the same cells read 0.377% and 0.359%. The cause was not established. With 30 samples a sigma is known to about 13% (one standard error), and the extracted array draws its mismatch unit by unit where the schematic draws one multi-finger device for each output, so the two sets of draws are not the same samples. Both rows stay pending.
+With the extracted bias array in the filter, the gm sigma/mean of cells 5 and 7 read 0.530% and 0.509% against 0.5% over 30 typical samples (ota_match, schematic OTA; CI run of commit aaced6c), and the other five cells 0.33% to 0.50%. With the schematic bias array's own draws the same cells read 0.377% and 0.359%. With 30 samples a sigma is known to about 13% (one standard error), and the extracted array draws its mismatch unit by unit where the schematic draws one multi-finger device for each output, so the two sets of draws are not the same samples. Both rows stay pending.
+
+The variance of each cell's gm was later split by source, from each device's sensitivity (VT moved by 0.2 mV and beta by 0.2% in a copy of the ota_match deck, one device at a time, scaled by the kit's mismatch parameters) and checked on the same 30 samples with one group's mismatch scaled to 1e-6 at a time. Every cell expects 0.42 to 0.44%: its own five tail units give 0.27% (39% of the variance), the sixteen reference units 0.15%, side A's split 0.16%, side B's PMOS split 0.16%, the turn-around 0.13% and the input pair 0.11%. The bias array alone gives 0.305% and the OTA alone 0.295%, so cells 5 and 7 miss by the chance of 30 samples, not by a cause of their own. Series-parallel split units at the same phase bound brought the OTA's part down by 3 to 4% of the total, too little for a refit (second attempt, not kept). Switching a device's mismatch off with a zero variation moved every later random draw, because agauss draws no number then; a variation of 1e-6 keeps the sequence.
 
 ## 25 Operating points of the mismatch samples
 
@@ -125,3 +127,15 @@ The first netlist left out the rppd's own capacitance to VSS, 0.50 pF on the 5.2
 The fit was rerun with the rppd leads of each corner (bench/lead.spice), and the arrays and the tester ratio follow it. Marr L2 error 12.78% at typ, 13.34% at slow_cold and 13.66% at fast_hot (impulse_marr); fc_spread 0.0281 over 30 typical samples (ac_marr); tester shape error 4.95% at typ, and the prediction within 2.56% in all 30 typical samples (tm_predict, worst sample 17). All are from the schematic OTA, switch array and buffer with the extracted bias array.
 
 What stays: the test-mode over normal-mode f_c ratio moves over the corners: 15.879 at typ, 14.651 at slow_cold and 17.03 at fast_hot (tm_predict), so the tester, whose ratio is taken at typ, reads 7.73% low at slow_cold and 7.25% high at fast_hot, against 4%. This is the first recorded attempt at the corners. About half of it is the OTA's test-mode over normal-mode gm, 15.49 at slow_cold and 16.73 at fast_hot against 16.07 at typ (ota bench, schematic), which follows the ratio devices' inversion level in test mode (finding 12 of the review). The other half is the difference between the modes' net excess phase, which the resistors' spread and the OTA's own spread over the corners move in the same direction. Bringing the ratio devices to inversion level 0.1 in test mode, with a level shift for the NMOS diodes, is the next attempt.
+
+## 27 Test-mode ratio over the corners, second attempt: a base fitted for it
+
+The fit's model now gives the test-mode over normal-mode f_c ratio at each corner, from the filter's own shift between the modes (each mode's measured excess phase and series-resistor lead) times the OTA's test-mode over normal-mode gm (ota bench) and the bias array's test-mode ratio (bias_mirror, extracted). On the committed base it reads 15.861, 14.758 and 16.995 at typ, slow_cold and fast_hot, against 15.879, 14.651 and 17.03 from tm_predict, so the model holds the transistors' ratio within 0.7%. The filter's own part is 0.993, 0.957 and 1.048, the OTA's gm ratio over sixteen 1.004, 0.968 and 1.046, and the array 0.994, 0.996 and 0.969. With the same excess phase in both modes the model's ratio is exactly the gm ratio (tests/test_fit.py).
+
+Three searches weighed the ratio's move from typ in the cost (`python3 -m golif.fit --ratio-weight 4 --ratio-cap 2 --seed 20`, the same with seed 21, and `--ratio-weight 10 --ratio-cap 1 --seed 20`). They reached 6.26%, 6.12% and 5.81% against 7.15% for the committed base, with the Marr error at fast_hot rising to 13.84%, 13.98% and 14.55% (model). No base brings the move under 4%, so none was taken, and the option stays off in the committed fit.
+
+The cause lies in the OTA. The long sg13_lv_nmos has a threshold of 0.06 to 0.13 V (0.01 V at ff 70 C for L = 100 um), so at these currents every NMOS diode sits a few mV above VSS (29 mV at typ, 8 mV at fast_hot in normal mode) and works in triode, as do the split units that mirror it. At fast_hot in normal mode the one output unit of side A carries 4.6 times a diode unit and the side B turn-around's output 3.9 times its diode, against about 1.19 in test mode (operating point of the ota bench's OTA). This moves the normal-mode gm and excess phase over the corners (-3.16, -2.32 and -0.96 degrees at 20 Hz) while the test-mode phase stays near -7.3 degrees. Body effect can't lift the diodes (0.1 V of threshold per volt of source lift, and the pair's drains must stay below about 0.37 V at fast_hot).
+
+## 28 Marr centre frequency at ff, 1.08 V and 70 C
+
+ac_marr read 13.91 Hz at the crossing ff 1.08 V 70 C with bcs passives, against 19.56 Hz at fast_hot (ff 1.32 V 70 C, bcs), and the two operating points are the same but for IPTAT. The integrators' DC inputs move apart at the lower supply: X7 sits at 0.387 V and X2 at 0.413 V, so integrator 3 sees 25.7 mV of differential input and the others 13 to 15 mV. On the tanh of the pair that costs integrator 3 about 11% of its gm and the others 4% (each OTA's output current over its input voltage at 15 Hz, measured in the filter with an ammeter on every output). The base's sensitivities (RSS of S_j 5.6) turn that uneven loss into a 29% lower f_c. The larger DC offsets are likely those of the triode NMOS splits of entry 27, whose diode and output units see different drain voltages, but this was not checked. This was run by hand on a copy of the ac_marr deck from `signoff sim runs/crossings.toml ac_marr --corner ff_1v08_70c`; it is not fixed.
