@@ -40,8 +40,11 @@ cload  vout    0       2p
 .nodeset v(xdut.x1)=0.4 v(xdut.x2)=0.4 v(xdut.x3)=0.4 v(xdut.x4)=0.4 v(xdut.x5)=0.4
 .nodeset v(xdut.x6)=0.4 v(xdut.x7)=0.4 v(xdut.ga_out)=0.4 v(vout)=0.4 v(xdut.ga_p)=0.4
 .nodeset v(xdut.ga_n)=0.4 v(xdut.xswitch.park)=0.4 v(xdut.xbuffer.lead)=0.4
-.nodeset v(iptat)={0.6925-0.2134*tm} v(xdut.xbias.gate)={vdd-0.274-0.111*tm}
-.nodeset v(xdut.xbias.ref_switched)={0.6928+tm*(vdd-0.6928)}
+.nodeset v(iptat)={0.673-0.230*tm} v(xdut.xbias.gate)={vdd-0.197-0.088*tm}
+.nodeset v(xdut.xbias.ref_switched)={0.673+tm*(vdd-0.673)}
+.nodeset v(xdut.xbias.t1_drain)={0.922-0.122*tm} v(xdut.xbias.t2_drain)={0.922-0.122*tm} v(xdut.xbias.t3_drain)={0.922-0.122*tm}
+.nodeset v(xdut.xbias.t4_drain)={0.922-0.122*tm} v(xdut.xbias.t5_drain)={0.922-0.122*tm} v(xdut.xbias.t6_drain)={0.922-0.122*tm}
+.nodeset v(xdut.xbias.t7_drain)={0.922-0.122*tm} v(xdut.xbias.ta_drain)={0.919-0.122*tm} v(xdut.xbias.tb_drain)={0.925-0.122*tm}
 .nodeset v(xdut.t1)={0.551+0.088*tm} v(xdut.t2)={0.551+0.088*tm} v(xdut.t3)={0.551+0.088*tm}
 .nodeset v(xdut.t4)={0.551+0.088*tm} v(xdut.t5)={0.551+0.088*tm} v(xdut.t6)={0.551+0.088*tm}
 .nodeset v(xdut.t7)={0.551+0.088*tm} v(xdut.ta)={0.522+0.088*tm} v(xdut.tb)={0.596+0.088*tm}

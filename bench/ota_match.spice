@@ -54,8 +54,11 @@ cw_t6 t6 0 10f
 cw_t7 t7 0 10f
 
 * operating-point guesses, typical, both modes
-.nodeset v(iptat)={0.6925-0.2134*tm} v(xbias.gate)={vdd-0.274-0.111*tm}
-.nodeset v(xbias.ref_switched)={0.6928+tm*(vdd-0.6928)}
+.nodeset v(iptat)={0.673-0.230*tm} v(xbias.gate)={vdd-0.197-0.088*tm}
+.nodeset v(xbias.ref_switched)={0.673+tm*(vdd-0.673)}
+.nodeset v(xbias.t1_drain)={0.922-0.122*tm} v(xbias.t2_drain)={0.922-0.122*tm} v(xbias.t3_drain)={0.922-0.122*tm}
+.nodeset v(xbias.t4_drain)={0.922-0.122*tm} v(xbias.t5_drain)={0.922-0.122*tm} v(xbias.t6_drain)={0.922-0.122*tm}
+.nodeset v(xbias.t7_drain)={0.922-0.122*tm} v(xbias.ta_drain)={0.919-0.122*tm} v(xbias.tb_drain)={0.925-0.122*tm}
 .nodeset v(t1)={0.551+0.088*tm} v(t2)={0.551+0.088*tm} v(t3)={0.551+0.088*tm} v(t4)={0.551+0.088*tm}
 .nodeset v(t5)={0.551+0.088*tm} v(t6)={0.551+0.088*tm} v(t7)={0.551+0.088*tm} v(ta)={0.522+0.088*tm} v(tb)={0.596+0.088*tm}
 .nodeset v(xint1.da)={0.029+0.078*tm} v(xint1.db)={0.032+0.079*tm} v(xint1.xad)={0.025+0.042*tm} v(xint1.xbd)={0.028+0.043*tm}

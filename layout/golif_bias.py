@@ -14,14 +14,16 @@ import gdstk
 # RT is the test-mode reference unit (ref0), RR the fifteen switched reference
 # units, PU the follower's pull-up. Every other code is a tail of the filter.
 # Two pull-up units keep the follower's VSG, and so the TM switch's gate drive,
-# at fast_hot, where the tails' gate-drain tunnelling is largest.
+# at fast_hot, where the tails' gate-drain tunnelling is largest. A tail's
+# units drain into its cascode, which stands beside the array.
 COUNTS = {
     "RT": 1, "RR": 15, "PU": 2,
     "T1": 5, "T2": 5, "T3": 5, "T4": 5, "T5": 5, "T6": 5, "T7": 5,
     "TA": 2, "TB": 20,
 }
 NET = {"RT": "IPTAT", "RR": "ref_switched", "PU": "gate",
-       **{code: code for code in ("T1", "T2", "T3", "T4", "T5", "T6", "T7", "TA", "TB")}}
+       **{code: code.lower() + "_drain" for code in ("T1", "T2", "T3", "T4", "T5", "T6", "T7", "TA", "TB")}}
+CASCODES = ["T1", "T2", "T3", "T4", "T5", "T6", "T7", "TA", "TB"]
 GRID_ROWS = 5
 SEED = 7
 
@@ -62,8 +64,11 @@ TRACK_PITCH  = 0.5
 RISER_PITCH  = 0.6
 PERIPHERY_X0 = 110.0          # follower, TM switch and inverter below the array
 CAP_X0       = 170.0          # compensation capacitors beside them
+CASCODE_W    = 0.5            # cascode width a unit
+CASCODE_L    = 1.0
 
-TRACKS = ["gate", "IPTAT", "ref_switched", "T1", "T2", "T3", "T4", "T5", "T6", "T7", "TA", "TB", "VDD"]
+TRACKS = ["gate", "IPTAT", "ref_switched", "t1_drain", "t2_drain", "t3_drain", "t4_drain", "t5_drain",
+          "t6_drain", "t7_drain", "ta_drain", "tb_drain", "VDD"]
 
 
 def snap(value):
@@ -284,9 +289,7 @@ def draw(cell, grid, columns, rows=GRID_ROWS):
     stair_y = {net: -4.0 - 1.0 * k for k, net in enumerate(leaving)}
     bottom = {net: stair_y.get(net, -3.0) for net in TRACKS}
     for net, x in riser_x.items():
-        d.box(METAL3, x - 0.1, bottom[net] - 0.145, x + 0.1, (all_rows - 1) * PITCH_Y + track_y["TB"] + 0.145)
-        if net not in leaving:
-            d.label(METAL3, net, x, bottom[net] + 0.1, width=0.2)
+        d.box(METAL3, x - 0.1, bottom[net] - 0.145, x + 0.1, (all_rows - 1) * PITCH_Y + track_y["tb_drain"] + 0.145)
     for net in leaving:
         d.via2(riser_x[net], stair_y[net])
     return d, stair_y, riser_x
@@ -394,6 +397,56 @@ def draw_periphery(d, stair_y, riser_x, x0):
     d.label(METAL2, "IPTAT", riser_x["gate"] - 2.0, stair_y["IPTAT"], width=0.2)
 
 
+def draw_cascodes(d, riser_x):
+    """Output cascodes in a column right of the risers, gates on IPTAT."""
+    tap_x = riser_x["VDD"] + 1.7
+    device_x = tap_x + 1.6
+    spine_x = device_x + 2 * SD + CASCODE_L + 1.8
+    iptat_y = 0.3
+    gap = 3.0
+
+    # Metal2 crossing the risers stays clear of each row's channel tracks and well-tap via.
+    def clear(y):
+        offset = y % PITCH_Y
+        return 0.0 <= offset <= TRACK_Y0 - 0.8
+
+    # devices, each source fed from its riser
+    gates = []
+    cursor = iptat_y + 0.9
+    for code in CASCODES:
+        width = CASCODE_W * COUNTS[code]
+        margin = min(0.5, width / 2)
+        feed_y = cursor + margin
+        while not clear(feed_y):
+            feed_y += 0.1
+            if feed_y > cursor + width - margin:
+                cursor += 0.5
+                feed_y = cursor + margin
+        source, drain, gate = d.mos(device_x, cursor, width, CASCODE_L, pmos=True)
+        net = NET[code]
+        d.via2(riser_x[net], feed_y)
+        d.box(METAL2, riser_x[net] - 0.145, feed_y - 0.1, source[0], feed_y + 0.1)
+        d.via1(source[0], feed_y)
+        d.label(METAL1, code, drain[0], cursor + width / 2, width=0.2)
+        d.box(METAL1, gate[0], gate[1] - 0.13, spine_x + 0.145, gate[1] + 0.13)
+        d.via1(spine_x, gate[1])
+        gates.append(gate[1])
+        cursor += width + gap
+    top = cursor - gap
+
+    # gates on IPTAT
+    d.via2(riser_x["IPTAT"], iptat_y)
+    d.box(METAL2, riser_x["IPTAT"] - 0.145, iptat_y - 0.1, spine_x + 0.1, iptat_y + 0.1)
+    d.box(METAL2, spine_x - 0.1, iptat_y - 0.1, spine_x + 0.1, max(gates) + 0.1)
+
+    # own well, tapped to the VDD line of the bottom row
+    d.box(NWELL, tap_x - 0.7, -1.7, device_x + 2 * SD + CASCODE_L + 1.0, top + 1.2)
+    d.box(ACTIV, tap_x - 0.2, -1.2, tap_x + 0.2, top)
+    d.contact_column(tap_x, -1.13, top - 0.07)
+    d.box(METAL1, tap_x - 0.15, -1.25, tap_x + 0.15, top)
+    d.box(METAL1, riser_x["VDD"], -1.25, tap_x + 0.15, -0.75)
+
+
 def capacitor(d, cx, cy, side):
     """cap_cmim of side x side um at (cx, cy); returns the top plate's upper edge offset."""
     d.box(MIM, cx, cy, cx + side, cy + side)
@@ -416,6 +469,7 @@ def build():
     cell = library.new_cell("golif_bias")
     d, stair_y, riser_x = draw(cell, grid, columns)
     draw_periphery(d, stair_y, riser_x, PERIPHERY_X0)
+    draw_cascodes(d, riser_x)
     return library, grid, columns
 
 

@@ -11,7 +11,7 @@
 * RR are ref01 to ref15 and PU the pull-up. Every code with an odd count holds
 * one triple of units whose positions sum to zero, and the rest of its units
 * sit in pairs mirrored through RT, so the centroid of every code but PU lies
-* on RT.
+* on RT. The output cascodes stand in a column right of the array.
 * .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. .. ..
 * .. PU T7 RR RR T1 T7 TB T6 TA RR T2 TB T6 TB RR ..
 * .. TB RR TB TB T3 TB T5 TB T4 TB RR TB RR T3 T1 ..
@@ -26,8 +26,7 @@
 * Every unit is w=8.15u l=18.5u, 151 um2, so sigma(VT) is 0.18 mV, 0.54% of
 * current at gm/ID 30 /V. W/L 0.44 holds the inversion level at 0.1 or less in
 * test mode (9.1 nA a unit at 70 C, 7.3 nA at 0 C). Gate-drain tunnelling
-* grows with W and, with the tails near 0.45 V, adds about 3% to a 0.57 nA unit
-* at fast_hot in normal mode, so W is the least that both bounds allow.
+* grows with W, so W is the least that both bounds allow.
 * A group of units is one device with a finger a unit. Its mismatch draw scales
 * with area as separate units would, and the layout places the fingers apart as
 * the grid above shows. Each unit is drawn with its own 0.34 um source and drain,
@@ -40,29 +39,55 @@ xref0     IPTAT        gate VDD VDD sg13_lv_pmos w=8.15u    l=18.5u ng=1  as=2.7
 xref_sw   ref_switched gate VDD VDD sg13_lv_pmos w=122.25u  l=18.5u ng=15 as=41.57p  ad=41.57p  ps=254.7u  pd=254.7u  $ ref01 to ref15
 
 * integrator tails
-xt1       T1           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt2       T2           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt3       T3           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt4       T4           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt5       T5           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt6       T6           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt7       T7           gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt1       t1_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt2       t2_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt3       t3_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt4       t4_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt5       t5_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt6       t6_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt7       t7_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
 
 * g_a tail
-xta       TA           gate VDD VDD sg13_lv_pmos w=16.3u    l=18.5u ng=2  as=5.542p  ad=5.542p  ps=33.96u  pd=33.96u  $ two units
+xta       ta_drain     gate VDD VDD sg13_lv_pmos w=16.3u    l=18.5u ng=2  as=5.542p  ad=5.542p  ps=33.96u  pd=33.96u  $ two units
 
 * buffer tail
-xtb       TB           gate VDD VDD sg13_lv_pmos w=163u     l=18.5u ng=20 as=55.42p  ad=55.42p  ps=339.6u  pd=339.6u  $ twenty units
+xtb       tb_drain     gate VDD VDD sg13_lv_pmos w=163u     l=18.5u ng=20 as=55.42p  ad=55.42p  ps=339.6u  pd=339.6u  $ twenty units
 
 * pull-up for the gate follower
-* With one unit and the tails near 0.45 V, the follower's VSG fell to 80 mV at
+* The follower carries the pull-up's current less the array's gate tunnelling.
+* With one unit and uncascoded tails at 0.45 V, its VSG fell to 80 mV at
 * fast_hot in normal mode, IPTAT rose to 1.13 V and the TM switch, left with
-* 0.19 V of gate drive, dropped 130 mV. Two units hold IPTAT near 1.03 V.
+* 0.19 V of gate drive, dropped 130 mV. Two units hold IPTAT at 0.99 V.
 xpullup   gate         gate VDD VDD sg13_lv_pmos w=16.3u    l=18.5u ng=2  as=5.542p  ad=5.542p  ps=33.96u  pd=33.96u  $ two units
 
 * dummies
 * The ring of dummies has every terminal on VDD, so it carries no current and
 * is left to the layout.
+
+* ------------------------------------------------------------------------------
+* output cascodes
+* ------------------------------------------------------------------------------
+* Each tail's units drain into a cascode whose gate is on IPTAT, so their
+* drains sit one cascode VSG (0.14 V at fast_hot) above the reference drains
+* instead of at the tail. Gate-drain tunnelling and drain-voltage dependence are
+* then nearly the same in reference and outputs. With the drains at 0.45 V they
+* added 11 pA and 9 pA to every 0.57 nA unit at fast_hot in normal mode, and
+* the test-mode ratio read -3.9%. A level shift of IPTAT was rejected, because
+* IPTAT spans 0.19 V at slow_cold in test mode to 1.03 V at fast_hot in normal
+* mode, and any VSG added to the follower grows at slow_cold.
+* The cascode now takes the tail's 0.5 V of gate-drain voltage, and through its
+* gate and by GIDL it leaks 2.5 pA a um of width into the tail at fast_hot.
+* W is 0.5 um a unit, which holds that to 0.2% of the unit's current and leaves
+* the units 0.19 V of V_SD at fast_hot in normal mode.
+xc1       T1           IPTAT t1_drain VDD sg13_lv_pmos w=2.5u     l=1u      as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   $ 0.5 um a unit
+xc2       T2           IPTAT t2_drain VDD sg13_lv_pmos w=2.5u     l=1u      as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   $ 0.5 um a unit
+xc3       T3           IPTAT t3_drain VDD sg13_lv_pmos w=2.5u     l=1u      as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   $ 0.5 um a unit
+xc4       T4           IPTAT t4_drain VDD sg13_lv_pmos w=2.5u     l=1u      as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   $ 0.5 um a unit
+xc5       T5           IPTAT t5_drain VDD sg13_lv_pmos w=2.5u     l=1u      as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   $ 0.5 um a unit
+xc6       T6           IPTAT t6_drain VDD sg13_lv_pmos w=2.5u     l=1u      as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   $ 0.5 um a unit
+xc7       T7           IPTAT t7_drain VDD sg13_lv_pmos w=2.5u     l=1u      as=0.85p   ad=0.85p   ps=5.68u   pd=5.68u   $ 0.5 um a unit
+xca       TA           IPTAT ta_drain VDD sg13_lv_pmos w=1u       l=1u      as=0.34p   ad=0.34p   ps=2.68u   pd=2.68u   $ 0.5 um a unit
+xcb       TB           IPTAT tb_drain VDD sg13_lv_pmos w=10u      l=1u      as=3.4p    ad=3.4p    ps=20.68u  pd=20.68u  $ 0.5 um a unit
 
 * ------------------------------------------------------------------------------
 * gate drive
@@ -84,7 +109,7 @@ xcomp2   IPTAT        gate   cap_cmim w=74u l=74u                $ 74 um sides k
 * ------------------------------------------------------------------------------
 * An NMOS switch is used so that, when off, its gate is 0.2 V or more below
 * both terminals and it leaks nothing into IPTAT.
-xswitch  ref_switched tm_inv IPTAT VSS sg13_lv_nmos w=0.5u l=1u  $ off, 0.6 pA tunnelling into IPTAT at fast_hot, on, 1.7 mV drop
+xswitch  ref_switched tm_inv IPTAT VSS sg13_lv_nmos w=0.5u l=1u  $ off, 0.6 pA tunnelling into IPTAT at fast_hot, on, 1.2 mV drop
 xinv_p   tm_inv       TM     VDD   VDD sg13_lv_pmos w=0.5u l=2u  $ long and narrow, little leakage
 xinv_n   tm_inv       TM     VSS   VSS sg13_lv_nmos w=0.5u l=2u  $ long and narrow, little leakage
 .ends golif_bias
