@@ -74,7 +74,7 @@ The bias_mirror bench held the tails at 0.65 V, while the OTA's tail sits near 0
 
 ## 18 Test-mode ratio at fast_hot
 
-With the units of entry 16 the test-mode ratio error at fast_hot is -3.9% on the schematic and -3.1% on the extracted array, against 2% (bias_mirror, tails at 0.45 V). It was -2.6% on the schematic with the tails at 0.65 V and one pull-up unit. Typ and slow_cold stay within 0.7%. The tails' drains sit 0.7 to 0.8 V below the gate line, the reference drains only 0.2 to 0.3 V, so the gate-drain tunnelling and the drain-voltage dependence of the wide units add to every output in normal mode, and relatively a sixteenth as much in test mode. A one-device DC sweep at fast_hot gave 11 pA of gate current a unit at V_D = 0.5 V, against 0.57 nA of drain current. With the gate current switched off in a copy of the kit's model parameters (swigate = 0), the schematic's error at fast_hot fell from -3.9% to -1.5%, and switching off GIDL changed nothing, so tunnelling is the larger part and the drain-voltage dependence the rest. The tunnelling grows with W, and W can't fall below 8.1 um while W/L stays at 0.44 or more and the unit at 150 um2. Lowering IPTAT by another 40 mV, which brings the reference drains closer to the tails, moved the error by 0.1% or less (tails at 0.65 V). This is not fixed. A cascode on every output, which would hold the unit drains near the reference drains, is the candidate, and it has to fit the 150 mV tail headroom at slow_cold.
+With the units of entry 16 the test-mode ratio error at fast_hot is -3.9% on the schematic and -3.1% on the extracted array, against 2% (bias_mirror, tails at 0.45 V). It was -2.6% on the schematic with the tails at 0.65 V and one pull-up unit. Typ and slow_cold stay within 0.7%. The tails' drains sit 0.7 to 0.8 V below the gate line, the reference drains only 0.2 to 0.3 V, so the gate-drain tunnelling and the drain-voltage dependence of the wide units add to every output in normal mode, and relatively a sixteenth as much in test mode. A one-device DC sweep at fast_hot gave 11 pA of gate current a unit at V_D = 0.5 V, against 0.57 nA of drain current. With the gate current switched off in a copy of the kit's model parameters (swigate = 0), the schematic's error at fast_hot fell from -3.9% to -1.5%, and switching off GIDL changed nothing, so tunnelling is the larger part and the drain-voltage dependence the rest. The tunnelling grows with W, and W can't fall below 8.1 um while W/L stays at 0.44 or more and the unit at 150 um2. Lowering IPTAT by another 40 mV, which brings the reference drains closer to the tails, moved the error by 0.1% or less (tails at 0.65 V). A cascode on every output, which holds the unit drains near the reference drains, fixed it (entry 29).
 
 ## 19 Bias follower loop margin
 
@@ -139,3 +139,13 @@ The cause lies in the OTA. The long sg13_lv_nmos has a threshold of 0.06 to 0.13
 ## 28 Marr centre frequency at ff, 1.08 V and 70 C
 
 ac_marr read 13.91 Hz at the crossing ff 1.08 V 70 C with bcs passives, against 19.56 Hz at fast_hot (ff 1.32 V 70 C, bcs), and the two operating points are the same but for IPTAT. The integrators' DC inputs move apart at the lower supply: X7 sits at 0.387 V and X2 at 0.413 V, so integrator 3 sees 25.7 mV of differential input and the others 13 to 15 mV. On the tanh of the pair that costs integrator 3 about 11% of its gm and the others 4% (each OTA's output current over its input voltage at 15 Hz, measured in the filter with an ammeter on every output). The base's sensitivities (RSS of S_j 5.6) turn that uneven loss into a 29% lower f_c. The larger DC offsets are likely those of the triode NMOS splits of entry 27, whose diode and output units see different drain voltages, but this was not checked. This was run by hand on a copy of the ac_marr deck from `signoff sim runs/crossings.toml ac_marr --corner ff_1v08_70c`; it is not fixed.
+
+## 29 Output cascodes in the bias array
+
+Lowering IPTAT to the tails' level, so that the reference drains see the tails' gate-drain voltage, was ruled out before it was built. IPTAT runs from 0.19 V at slow_cold in test mode to 1.03 V at fast_hot in normal mode, and any VSG added to the follower grows toward slow_cold (the follower's own is 0.19 V at fast_hot and 0.535 V at slow_cold), so a shift that brings the fast_hot reference drains to 0.45 V would take IPTAT below VSS at slow_cold. A PMOS cascode on every output, its gate on IPTAT, now holds each unit's drain one cascode VSG (0.14 V at fast_hot) above the reference drains. Its first size, 8 um a unit at L = 1 um, read -7.6% at fast_hot, because the cascode then carries the 0.5 V gate-drain voltage itself and its gate current and GIDL, about 2.5 pA per um, flow into the tail. At 0.5 um a unit the test-mode ratio error is -0.47% at typ, -0.43% at slow_cold and -0.63% at fast_hot (bias_mirror, extracted), and -0.57% at ff 1.08 V 70 C (by hand), with the follower loop margin at 66 degrees or more (bias_loop, extracted). The new drain nodes needed operating-point guesses in the filter fixture, without which op_check at typ fell back to the 2 s pseudo-transient.
+
+With the tunnelling no longer added to the tails in normal mode, the test-mode prediction at fast_hot moved from +7.25% to +10.33% (tm_predict, fast_hot; the array's share of entry 27 goes from 0.969 to 0.994), and the Marr f_c there from 19.56 to 18.90 Hz.
+
+## 30 Test-mode ratio over the corners, third attempt: a folded OTA prototype
+
+A folded-cascode integrator OTA was built as a prototype with its own bench (netlist/golif_ota_folded.spice and bench/ota_folded.spice on the repository's branch ota-folded, configuration runs/ota_folded.toml there). Its PMOS pair folds into NMOS sinks held at 0.15 to 0.18 V by cascodes, so every NMOS is saturated whatever its V_GS. Side B's cascode is seven common-gate units of which one drains OUT, side A's cascode feeds a PMOS 6:1 split, and the sinks and the cascode gate are biased from the bias array's gate line through a new port. At typ, slow_cold and fast_hot its test-mode over normal-mode gm reads 15.338, 15.380 and 15.430 (within 0.6%), and the step of excess phase between 20 Hz in normal mode and 320 Hz in test mode -0.733, -0.720 and -0.846 degrees (within 0.11 degrees), against 15.49 to 16.73 and 2.6 degrees of move for the present OTA. Its gm sigma/mean is 0.21% over 30 typical samples (schematic, tails from ideal PTAT sources, gate line from the schematic array). Two figures miss: the DC gain is 31 to 39 dB, because sg13_lv_nmos carries 16 to 17% more current at 1.05 V of drain than at 0.25 V even at L = 170 um, which also forced the output unit of the common-gate split to be drawn 18% wider than its seventh, and the normal-mode offset at fast_hot is -8.4 mV. Its supply is 7.4 nA at typ in normal mode. It is not in the filter yet: that needs the gate line as a port of the drawn array, a refit with its smaller excess phase, capacitors without the series resistors of entry 26, and a check of the filter with that gain.
