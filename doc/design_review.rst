@@ -95,7 +95,7 @@ The landed first circuit was reviewed as at a design review, and findings 11 to 
      - marr_l2 at typ, slow_cold and fast_hot; the ota bench.
    * - 15. Bias follower loop stability not shown: a hand estimate gave a damping of 0.25 in test mode.
      - Moderate
-     - bias_loop bench at IPTAT in both modes with 1 pF and 10 pF; two 8.2 pF capacitors give 66.1 degrees or more on the extracted array (entry 19).
+     - bias_loop bench at IPTAT in both modes with 1 pF and 10 pF; three 8.2 pF capacitors give 67.0 degrees or more on the extracted array of 303 um2 units (entry 19 had two on the 151 um2 units).
      - bias_loop_pm, a row of the project's own, at least 60 degrees at every corner; runs/crossings.md at the crossing corners.
    * - 16. Operating points away from typical came from the transient fallback, so a false state could be measured as real.
      - Moderate

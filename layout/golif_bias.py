@@ -54,12 +54,12 @@ PIN       = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 # ------------------------------------------------------------------------------
 # unit geometry, um
 # ------------------------------------------------------------------------------
-UNIT_W       = 8.15
-UNIT_L       = 18.5
+UNIT_W       = 11.55
+UNIT_L       = 26.2
 SD           = 0.34           # source or drain length, gives as = w * 0.34
-PITCH_X      = 19.6
-PITCH_Y      = 16.6
-TRACK_Y0     = 9.4            # first channel track above a unit's origin
+PITCH_X      = 27.3
+PITCH_Y      = 20.0
+TRACK_Y0     = 12.8           # first channel track above a unit's origin
 TRACK_PITCH  = 0.5
 RISER_PITCH  = 0.6
 PERIPHERY_X0 = 110.0          # follower, TM switch and inverter below the array
@@ -370,7 +370,7 @@ def draw_periphery(d, stair_y, riser_x, x0):
 
     # compensation capacitors below the array, top plates on IPTAT
     side = 74.0
-    for index in range(2):
+    for index in range(3):
         cx, cy = CAP_X0 + index * (side + 6.0), -12.0 - side
         top_hi = capacitor(d, cx, cy, side)
 

@@ -23,42 +23,46 @@
 * ------------------------------------------------------------------------------
 * mirror units
 * ------------------------------------------------------------------------------
-* Every unit is w=8.15u l=18.5u, 151 um2, so sigma(VT) is 0.18 mV, 0.54% of
+* Every unit is w=11.55u l=26.2u, 303 um2, so sigma(VT) is 0.126 mV, 0.38% of
 * current at gm/ID 30 /V. W/L 0.44 holds the inversion level at 0.1 or less in
-* test mode (9.1 nA a unit at 70 C, 7.3 nA at 0 C). Gate-drain tunnelling
-* grows with W, so W is the least that both bounds allow.
+* test mode (9.1 nA a unit at 70 C, 7.3 nA at 0 C). The area is twice the
+* former 151 um2, which brings the array's share of an integrator's gm
+* sigma/mean from 0.31% to 0.22% (five tail units 0.19%, sixteen reference
+* units 0.11%). The wider units tunnel more from gate to drain, but the output
+* cascodes hold their drains near the reference drains, so it cancels between
+* the modes.
 * A group of units is one device with a finger a unit. Its mismatch draw scales
 * with area as separate units would, and the layout places the fingers apart as
 * the grid above shows. Each unit is drawn with its own 0.34 um source and drain,
 * and the junction areas below are those of the drawn units.
 
 * reference, always connected
-xref0     IPTAT        gate VDD VDD sg13_lv_pmos w=8.15u    l=18.5u ng=1  as=2.771p  ad=2.771p  ps=16.98u  pd=16.98u
+xref0     IPTAT        gate VDD VDD sg13_lv_pmos w=11.55u   l=26.2u ng=1  as=3.927p  ad=3.927p  ps=23.78u  pd=23.78u
 
 * reference, switched out in test mode
-xref_sw   ref_switched gate VDD VDD sg13_lv_pmos w=122.25u  l=18.5u ng=15 as=41.57p  ad=41.57p  ps=254.7u  pd=254.7u  $ ref01 to ref15
+xref_sw   ref_switched gate VDD VDD sg13_lv_pmos w=173.25u  l=26.2u ng=15 as=58.91p  ad=58.91p  ps=356.7u  pd=356.7u  $ ref01 to ref15
 
 * integrator tails
-xt1       t1_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt2       t2_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt3       t3_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt4       t4_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt5       t5_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt6       t6_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
-xt7       t7_drain     gate VDD VDD sg13_lv_pmos w=40.75u   l=18.5u ng=5  as=13.86p  ad=13.86p  ps=84.9u   pd=84.9u   $ five units
+xt1       t1_drain     gate VDD VDD sg13_lv_pmos w=57.75u   l=26.2u ng=5  as=19.64p  ad=19.64p  ps=118.9u  pd=118.9u  $ five units
+xt2       t2_drain     gate VDD VDD sg13_lv_pmos w=57.75u   l=26.2u ng=5  as=19.64p  ad=19.64p  ps=118.9u  pd=118.9u  $ five units
+xt3       t3_drain     gate VDD VDD sg13_lv_pmos w=57.75u   l=26.2u ng=5  as=19.64p  ad=19.64p  ps=118.9u  pd=118.9u  $ five units
+xt4       t4_drain     gate VDD VDD sg13_lv_pmos w=57.75u   l=26.2u ng=5  as=19.64p  ad=19.64p  ps=118.9u  pd=118.9u  $ five units
+xt5       t5_drain     gate VDD VDD sg13_lv_pmos w=57.75u   l=26.2u ng=5  as=19.64p  ad=19.64p  ps=118.9u  pd=118.9u  $ five units
+xt6       t6_drain     gate VDD VDD sg13_lv_pmos w=57.75u   l=26.2u ng=5  as=19.64p  ad=19.64p  ps=118.9u  pd=118.9u  $ five units
+xt7       t7_drain     gate VDD VDD sg13_lv_pmos w=57.75u   l=26.2u ng=5  as=19.64p  ad=19.64p  ps=118.9u  pd=118.9u  $ five units
 
 * g_a tail
-xta       ta_drain     gate VDD VDD sg13_lv_pmos w=16.3u    l=18.5u ng=2  as=5.542p  ad=5.542p  ps=33.96u  pd=33.96u  $ two units
+xta       ta_drain     gate VDD VDD sg13_lv_pmos w=23.1u    l=26.2u ng=2  as=7.854p  ad=7.854p  ps=47.56u  pd=47.56u  $ two units
 
 * buffer tail
-xtb       tb_drain     gate VDD VDD sg13_lv_pmos w=163u     l=18.5u ng=20 as=55.42p  ad=55.42p  ps=339.6u  pd=339.6u  $ twenty units
+xtb       tb_drain     gate VDD VDD sg13_lv_pmos w=231u     l=26.2u ng=20 as=78.54p  ad=78.54p  ps=475.6u  pd=475.6u  $ twenty units
 
 * pull-up for the gate follower
 * The follower carries the pull-up's current less the array's gate tunnelling.
 * With one unit and uncascoded tails at 0.45 V, its VSG fell to 80 mV at
 * fast_hot in normal mode, IPTAT rose to 1.13 V and the TM switch, left with
 * 0.19 V of gate drive, dropped 130 mV. Two units hold IPTAT at 0.99 V.
-xpullup   gate         gate VDD VDD sg13_lv_pmos w=16.3u    l=18.5u ng=2  as=5.542p  ad=5.542p  ps=33.96u  pd=33.96u  $ two units
+xpullup   gate         gate VDD VDD sg13_lv_pmos w=23.1u    l=26.2u ng=2  as=7.854p  ad=7.854p  ps=47.56u  pd=47.56u  $ two units
 
 * dummies
 * The ring of dummies has every terminal on VDD, so it carries no current and
@@ -96,13 +100,17 @@ xcb       TB           IPTAT tb_drain VDD sg13_lv_pmos w=10u      l=1u      as=3
 * gate tunnelling current reaches a few nA at fast_hot in test mode, and the
 * follower sinks it instead of the one 8 nA reference unit. The follower also
 * lifts the reference drains by its VSG, so they stay saturated at fast_hot.
-* The gate line holds 11,200 um2 of gate and the follower carries two units of
-* current, so without xcomp1 and xcomp2 the loop rings near 1 to 2 kHz. With
-* 16 pF the phase margin is 65 degrees or more with 1 pF or 10 pF on IPTAT, in
-* both modes (bias_loop bench). 5 pF gave 50 degrees in test mode with 1 pF.
+* The gate line holds 22,700 um2 of gate and the follower carries two units of
+* current, so the loop needs the compensation capacitors from IPTAT to the gate
+* line. With 24.6 pF the phase margin is 67 degrees or more with 1 pF or 10 pF
+* on IPTAT, in both modes (bias_loop bench). 5 pF gave 50 degrees in test mode
+* with 1 pF on the 151 um2 units, and 16.4 pF gave 62.8 degrees at fast_hot on
+* the present ones. The third capacitor sits under the wider array and adds no
+* area.
 xfollow  VSS          IPTAT  gate  VDD sg13_lv_pmos w=1u l=30u    $ W/L 1/30 lowers IPTAT, so the TM switch is on at fast_hot
-xcomp1   IPTAT        gate   cap_cmim w=74u l=74u                $ 8.2 pF, two in parallel damp the follower loop
+xcomp1   IPTAT        gate   cap_cmim w=74u l=74u                $ 8.2 pF, three in parallel damp the follower loop
 xcomp2   IPTAT        gate   cap_cmim w=74u l=74u                $ 74 um sides keep each under the kit's 5625 um2
+xcomp3   IPTAT        gate   cap_cmim w=74u l=74u
 
 * ------------------------------------------------------------------------------
 * test-mode switch
