@@ -79,11 +79,11 @@ The landed first circuit was reviewed as at a design review, and findings 11 to 
      - Covered by
    * - 11. Centre-frequency spread set by the split and mirror devices: about 1.8% of gm a cell, 9 to 16% of f_c with the base's sensitivities (fc_spread 0.098).
      - Serious
-     - OTA redesigned (design failures, entry 23): a 6:1 NMOS split of 1477 um2 units, an NMOS turn-around at the whole side current and a 6:1 PMOS split of 560 um2 units, with the fit taking each corner's measured excess phase. The lower-RSS base was not reached (RSS of S_j 5.61, a listed miss in the fit tests). Cells 5 and 7 read just above 0.5% with the extracted array and stay pending (entry 24).
+     - OTA redesigned (design failures, entry 23): a 6:1 NMOS split of 1477 um2 units, an NMOS turn-around at the whole side current and a 6:1 PMOS split of 560 um2 units, with the fit taking each corner's measured excess phase. The lower-RSS base was not reached (RSS of S_j 5.61, a listed miss in the fit tests). With the bias units doubled (entry 31) every cell expects 0.37 to 0.39%, and two cells read just above 0.5% on the fixed seeds and stay pending.
      - fc_spread over 30 typical samples; the rows ota_gm1_sigma to ota_gm7_sigma on the ota_match bench.
    * - 12. Test-mode prediction follows the inversion level of the ratio devices: their gm/I in test mode is 0.67 to 0.70 of its normal value (8 of 29 samples over 4%).
      - Serious
-     - Bias array units at inversion level 0.1 or less in test mode. The OTA's ratio devices sit at 0.26 in test mode, not 0.1: a wider device at the same area needs a level shift of the NMOS diodes, which is not built. Their gm/I in test mode is 0.81 to 0.88 of the normal value (ota bench, typ). The test-mode filter then rang until each integrating capacitor got a series lead resistor (entries 23 and 26). The corners still miss (entry 26) and stay pending.
+     - Bias array units at inversion level 0.1 or less in test mode. The OTA's ratio devices sit at 0.26 in test mode, not 0.1: a wider device at the same area needs a level shift of the NMOS diodes, which is not built. Their gm/I in test mode is 0.81 to 0.88 of the normal value (ota bench, typ). The test-mode filter then rang until each integrating capacitor got a series lead resistor (entries 23 and 26). The corners still miss and stay pending: the NMOS diodes and splits work in triode (entry 27), and a folded OTA prototype with every ratio device saturated holds its gm ratio within 0.6% over the corners but is not in the filter yet (entry 30).
      - tm_predict at every corner, tm_predict_mismatch; the ota bench prints gm_per_i_ratio_split_a, gm_per_i_ratio_turn_b and gm_per_i_ratio_split_b.
    * - 13. Integrating capacitors can't be drawn: each was one cap_cmim of 118 to 400 um a side against the kit's 5625 um2 a device (MIM.g).
      - Serious
@@ -105,3 +105,30 @@ The landed first circuit was reviewed as at a design review, and findings 11 to 
      - Serious
      - The capture is specified in the README and the tester's help. A fit of the nominal step response locates, checks and de-trends the response, and the spectral peak of the derivative gives f_c where the capture is quiet (entry 22). About one capture in six at the noise limit reads more than 0.5% off, a listed miss.
      - tests/test_tester.py on the synthetic captures of tests/cases (golif/tester_cases.py) and on uncommitted captures of fixed seeds.
+
+Faults found while building
+---------------------------
+
+The following faults were found while closing the corners, after the review above. Each row is built like the rows above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 18. The long sg13_lv_nmos has a threshold of 0.01 to 0.13 V, so every NMOS diode of the OTA sits 8 to 61 mV above VSS and works in triode with the units that mirror it. At fast_hot in normal mode side A's output unit carries 4.6 times a diode unit, about 1.19 times in test mode. The OTA's test-mode gm ratio moves 15.49 to 16.73 and its normal-mode excess phase -3.16 to -0.96 degrees over the corners, so the test-mode prediction misses by up to 10.3%.
+     - Serious
+     - Not fixed in the filter. A base fitted for the ratio reaches 5.8% at best (entry 27). A folded-cascode OTA whose NMOS devices are sinks and common-gate units held in saturation holds the ratio within 0.6% and the phase step within 0.11 degrees over the corners, with 31 to 39 dB of gain (entry 30, prototype).
+     - tm_predict at every corner; the ota bench's diode_a_mv_normal.
+   * - 19. Gate-drain tunnelling of the bias units adds to every output in normal mode, relatively sixteen times more than in test mode (test-mode ratio -3.9% at fast_hot, schematic).
+     - Serious
+     - A PMOS cascode on every output holds the unit drains near the reference drains (entry 29): -0.47% at fast_hot, extracted.
+     - test_mode_ratio of signoff/bias_array.toml at every corner; runs/crossings.md.
+   * - 20. At ff 1.08 V 70 C the Marr f_c falls to 13.9 Hz, because the integrators' DC inputs sit 13 to 26 mV apart and lose 4 to 11% of their gm on the tanh (entry 28).
+     - Serious
+     - Not fixed. The offsets are likely those of the triode splits of row 18, not checked.
+     - runs/crossings.md (ac_marr).
+

@@ -63,12 +63,12 @@ class Corner:
 # those of the capacitors' series resistors at 20 and 320 Hz (signoff sim
 # signoff/golif.toml lead --corner CORNER). gm_ratio is the ota bench's
 # test-mode over normal-mode gm, bias_ratio the bias array's test-mode over
-# normal-mode current over sixteen (bias_mirror, extracted array).
+# normal-mode current over sixteen (bias_mirror, extracted array, worst output).
 CORNERS = {
     #                      phase  phase_ga  gain   gain_ga  gin_ps  gm_ns  phase_test  lead     lead_test  gm_ratio  bias_ratio
-    "typ":       Corner(2.32,  3.41,     50.5,  46.6,    2.75,   6.47,  7.26,       0.33209, 5.2992,    16.067,   0.99410),
-    "slow_cold": Corner(3.16,  6.34,     49.6,  48.6,    0.67,   6.91,  7.49,       0.40002, 6.3747,    15.490,   0.99559),
-    "fast_hot":  Corner(0.96,  1.04,     41.6,  34.4,    13.29,  5.86,  6.87,       0.27124, 4.3325,    16.733,   0.96873),
+    "typ":       Corner(2.32,  3.41,     50.5,  46.6,    2.75,   6.47,  7.26,       0.33209, 5.2992,    16.067,   0.99578),
+    "slow_cold": Corner(3.16,  6.34,     49.6,  48.6,    0.67,   6.91,  7.49,       0.40002, 6.3747,    15.490,   0.99602),
+    "fast_hot":  Corner(0.96,  1.04,     41.6,  34.4,    13.29,  5.86,  6.87,       0.27124, 4.3325,    16.733,   0.99535),
 }
 NOMINAL = "typ"
 GA_RATIO = 0.4

@@ -15,9 +15,9 @@ from golif import wavelet
 
 # Test-mode over normal-mode Marr centre frequency, taken once at the typical
 # corner from the transistors: tm_predict bench, typ, schematic OTA, switch array
-# and buffer with the extracted bias array, 310.64 Hz over 19.564 Hz
+# and buffer with the extracted bias array, 310.16 Hz over 19.497 Hz
 # (signoff sim signoff/golif.toml tm_predict --corner typ --samples 0).
-RATIO = 15.879
+RATIO = 15.908
 
 NOMINAL_HZ = 19.8
 SEARCH_BAND = (0.3, 3.0)

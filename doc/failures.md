@@ -138,7 +138,7 @@ The cause lies in the OTA. The long sg13_lv_nmos has a threshold of 0.06 to 0.13
 
 ## 28 Marr centre frequency at ff, 1.08 V and 70 C
 
-ac_marr read 13.91 Hz at the crossing ff 1.08 V 70 C with bcs passives, against 19.56 Hz at fast_hot (ff 1.32 V 70 C, bcs), and the two operating points are the same but for IPTAT. The integrators' DC inputs move apart at the lower supply: X7 sits at 0.387 V and X2 at 0.413 V, so integrator 3 sees 25.7 mV of differential input and the others 13 to 15 mV. On the tanh of the pair that costs integrator 3 about 11% of its gm and the others 4% (each OTA's output current over its input voltage at 15 Hz, measured in the filter with an ammeter on every output). The base's sensitivities (RSS of S_j 5.6) turn that uneven loss into a 29% lower f_c. The larger DC offsets are likely those of the triode NMOS splits of entry 27, whose diode and output units see different drain voltages, but this was not checked. This was run by hand on a copy of the ac_marr deck from `signoff sim runs/crossings.toml ac_marr --corner ff_1v08_70c`; it is not fixed.
+ac_marr read 13.91 Hz at the crossing ff 1.08 V 70 C with bcs passives, against 19.56 Hz at fast_hot (ff 1.32 V 70 C, bcs), and the two operating points are the same but for IPTAT. The integrators' DC inputs move apart at the lower supply: X7 sits at 0.387 V and X2 at 0.413 V, so integrator 3 sees 25.7 mV of differential input and the others 13 to 15 mV. On the tanh of the pair that costs integrator 3 about 11% of its gm and the others 4% (each OTA's output current over its input voltage at 15 Hz, measured in the filter with an ammeter on every output). The base's sensitivities (RSS of S_j 5.6) turn that uneven loss into a 29% lower f_c. The larger DC offsets are likely those of the triode NMOS splits of entry 27, whose diode and output units see different drain voltages, but this was not checked. This was run by hand on a copy of the ac_marr deck from `signoff sim runs/crossings.toml ac_marr --corner ff_1v08_70c`; it is not fixed. With the bias array of entries 29 and 31 the crossing reads 13.39 Hz (make crossings).
 
 ## 29 Output cascodes in the bias array
 
@@ -149,3 +149,9 @@ With the tunnelling no longer added to the tails in normal mode, the test-mode p
 ## 30 Test-mode ratio over the corners, third attempt: a folded OTA prototype
 
 A folded-cascode integrator OTA was built as a prototype with its own bench (netlist/golif_ota_folded.spice and bench/ota_folded.spice on the repository's branch ota-folded, configuration runs/ota_folded.toml there). Its PMOS pair folds into NMOS sinks held at 0.15 to 0.18 V by cascodes, so every NMOS is saturated whatever its V_GS. Side B's cascode is seven common-gate units of which one drains OUT, side A's cascode feeds a PMOS 6:1 split, and the sinks and the cascode gate are biased from the bias array's gate line through a new port. At typ, slow_cold and fast_hot its test-mode over normal-mode gm reads 15.338, 15.380 and 15.430 (within 0.6%), and the step of excess phase between 20 Hz in normal mode and 320 Hz in test mode -0.733, -0.720 and -0.846 degrees (within 0.11 degrees), against 15.49 to 16.73 and 2.6 degrees of move for the present OTA. Its gm sigma/mean is 0.21% over 30 typical samples (schematic, tails from ideal PTAT sources, gate line from the schematic array). Two figures miss: the DC gain is 31 to 39 dB, because sg13_lv_nmos carries 16 to 17% more current at 1.05 V of drain than at 0.25 V even at L = 170 um, which also forced the output unit of the common-gate split to be drawn 18% wider than its seventh, and the normal-mode offset at fast_hot is -8.4 mV. Its supply is 7.4 nA at typ in normal mode. It is not in the filter yet: that needs the gate line as a port of the drawn array, a refit with its smaller excess phase, capacitors without the series resistors of entry 26, and a check of the filter with that gain.
+
+## 31 Bias units of twice the area for the integrators' gm matching
+
+The variance split of entry 24 left the bias array with 0.305% of each cell's gm sigma/mean and the OTA with 0.295%, so the array's units were doubled to 11.55/26.2 um (303 um2, W/L unchanged), which the output cascodes of entry 29 allow because the units' gate-drain tunnelling now cancels. By the same sensitivities (central steps of 1 mV and 1% on each tail and on the reference), each cell now expects 0.37% (array 0.22%). The larger gate line dropped the follower loop margin to 62.8 degrees at fast_hot with two 8.2 pF capacitors, and a third, placed under the wider array at no area cost, restored 67.0 degrees or more at every corner (bias_loop, extracted). The test-mode ratio reads -0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot (bias_mirror, extracted), and the array grew from 70,966 to 108,903 um2.
+
+The added capacitor reordered the extracted netlist and so every fixed-seed draw. On the 30 typical samples cells 2 and 7 then read 0.533% and 0.521% (ota_match), from the OTA's draws (0.41%) more than the array's (0.27% and 0.23%), and over both seed sets the OTA's part reads 0.329%, above its sensitivity estimate of 0.295%. The design was kept for its expected figure, not judged on the seeds. op_check at slow_cold rose from 0.37 to 0.91 mV against 1 mV, all of it on IPTAT, which sits about 0.9 mV above its operating point from 0.5 s to 2 s of the power-up transient. The offset was already there with the smaller units, and its cause is not established.

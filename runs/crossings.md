@@ -10,31 +10,29 @@ Each block's shortest bench was run once on the schematic netlists at the corner
 | ota | ff_1v08_70c | gm_ns_normal 5.792, gm_ratio 16.92, gain_db_normal 42.06 | `signoff sim runs/crossings.toml ota --corner ff_1v08_70c --out build/crossings/ota.ff_1v08_70c` |
 | ota | ss_cap_bcs | gm_ns_normal 6.911, gm_ratio 15.49, gain_db_normal 49.56 | `signoff sim runs/crossings.toml ota --corner ss_cap_bcs --out build/crossings/ota.ss_cap_bcs` |
 | ota | ff_cap_wcs | gm_ns_normal 5.859, gm_ratio 16.73, gain_db_normal 41.56 | `signoff sim runs/crossings.toml ota --corner ff_cap_wcs --out build/crossings/ota.ff_cap_wcs` |
-| bias_mirror | ss_1v08_0c | ratio_err_pct -0.4395, compliance_pct 0.2273 | `signoff sim runs/crossings.toml bias_mirror --corner ss_1v08_0c --out build/crossings/bias_mirror.ss_1v08_0c` |
-| bias_mirror | ff_1v08_70c | ratio_err_pct -2.283 (missed), compliance_pct 1.273 | `signoff sim runs/crossings.toml bias_mirror --corner ff_1v08_70c --out build/crossings/bias_mirror.ff_1v08_70c` |
-| bias_mirror | ss_cap_bcs | ratio_err_pct -0.4405, compliance_pct 0.2273 | `signoff sim runs/crossings.toml bias_mirror --corner ss_cap_bcs --out build/crossings/bias_mirror.ss_cap_bcs` |
-| bias_mirror | ff_cap_wcs | ratio_err_pct -3.877 (missed), compliance_pct 1.582 | `signoff sim runs/crossings.toml bias_mirror --corner ff_cap_wcs --out build/crossings/bias_mirror.ff_cap_wcs` |
-| bias_loop | ss_1v08_0c | pm_deg 66.25 | `signoff sim runs/crossings.toml bias_loop --corner ss_1v08_0c --out build/crossings/bias_loop.ss_1v08_0c` |
-| bias_loop | ff_1v08_70c | pm_deg 71.49 | `signoff sim runs/crossings.toml bias_loop --corner ff_1v08_70c --out build/crossings/bias_loop.ff_1v08_70c` |
-| bias_loop | ss_cap_bcs | pm_deg 66.78 | `signoff sim runs/crossings.toml bias_loop --corner ss_cap_bcs --out build/crossings/bias_loop.ss_cap_bcs` |
-| bias_loop | ff_cap_wcs | pm_deg 72.86 | `signoff sim runs/crossings.toml bias_loop --corner ff_cap_wcs --out build/crossings/bias_loop.ff_cap_wcs` |
+| bias_mirror | ss_1v08_0c | ratio_err_pct -0.3899, compliance_pct 0.2016 | `signoff sim runs/crossings.toml bias_mirror --corner ss_1v08_0c --out build/crossings/bias_mirror.ss_1v08_0c` |
+| bias_mirror | ff_1v08_70c | ratio_err_pct -0.3695, compliance_pct 0.1343 | `signoff sim runs/crossings.toml bias_mirror --corner ff_1v08_70c --out build/crossings/bias_mirror.ff_1v08_70c` |
+| bias_mirror | ss_cap_bcs | ratio_err_pct -0.3892, compliance_pct 0.2008 | `signoff sim runs/crossings.toml bias_mirror --corner ss_cap_bcs --out build/crossings/bias_mirror.ss_cap_bcs` |
+| bias_mirror | ff_cap_wcs | ratio_err_pct -0.4751, compliance_pct 0.0825 | `signoff sim runs/crossings.toml bias_mirror --corner ff_cap_wcs --out build/crossings/bias_mirror.ff_cap_wcs` |
+| bias_loop | ss_1v08_0c | pm_deg 66.61 | `signoff sim runs/crossings.toml bias_loop --corner ss_1v08_0c --out build/crossings/bias_loop.ss_1v08_0c` |
+| bias_loop | ff_1v08_70c | pm_deg 67.77 | `signoff sim runs/crossings.toml bias_loop --corner ff_1v08_70c --out build/crossings/bias_loop.ff_1v08_70c` |
+| bias_loop | ss_cap_bcs | pm_deg 66.7 | `signoff sim runs/crossings.toml bias_loop --corner ss_cap_bcs --out build/crossings/bias_loop.ss_cap_bcs` |
+| bias_loop | ff_cap_wcs | pm_deg 67.77 | `signoff sim runs/crossings.toml bias_loop --corner ff_cap_wcs --out build/crossings/bias_loop.ff_cap_wcs` |
 | leakage | ss_1v08_0c | ratio_pct 0.001025 | `signoff sim runs/crossings.toml leakage --corner ss_1v08_0c --out build/crossings/leakage.ss_1v08_0c` |
-| leakage | ff_1v08_70c | ratio_pct 0.02614 | `signoff sim runs/crossings.toml leakage --corner ff_1v08_70c --out build/crossings/leakage.ff_1v08_70c` |
-| leakage | ss_cap_bcs | ratio_pct 0.001025 | `signoff sim runs/crossings.toml leakage --corner ss_cap_bcs --out build/crossings/leakage.ss_cap_bcs` |
-| leakage | ff_cap_wcs | ratio_pct 0.1473 | `signoff sim runs/crossings.toml leakage --corner ff_cap_wcs --out build/crossings/leakage.ff_cap_wcs` |
-| buffer_loop | ss_1v08_0c | pm_deg 90.12 | `signoff sim runs/crossings.toml buffer_loop --corner ss_1v08_0c --out build/crossings/buffer_loop.ss_1v08_0c` |
+| leakage | ff_1v08_70c | ratio_pct 0.02651 | `signoff sim runs/crossings.toml leakage --corner ff_1v08_70c --out build/crossings/leakage.ff_1v08_70c` |
+| leakage | ss_cap_bcs | ratio_pct 0.001026 | `signoff sim runs/crossings.toml leakage --corner ss_cap_bcs --out build/crossings/leakage.ss_cap_bcs` |
+| leakage | ff_cap_wcs | ratio_pct 0.1513 | `signoff sim runs/crossings.toml leakage --corner ff_cap_wcs --out build/crossings/leakage.ff_cap_wcs` |
+| buffer_loop | ss_1v08_0c | pm_deg 90.05 | `signoff sim runs/crossings.toml buffer_loop --corner ss_1v08_0c --out build/crossings/buffer_loop.ss_1v08_0c` |
 | buffer_loop | ff_1v08_70c | pm_deg 89.16 | `signoff sim runs/crossings.toml buffer_loop --corner ff_1v08_70c --out build/crossings/buffer_loop.ff_1v08_70c` |
-| buffer_loop | ss_cap_bcs | pm_deg 89.35 | `signoff sim runs/crossings.toml buffer_loop --corner ss_cap_bcs --out build/crossings/buffer_loop.ss_cap_bcs` |
-| buffer_loop | ff_cap_wcs | pm_deg 90.5 | `signoff sim runs/crossings.toml buffer_loop --corner ff_cap_wcs --out build/crossings/buffer_loop.ff_cap_wcs` |
-| ac_marr | ss_1v08_0c | fc_hz 21.5 | `signoff sim runs/crossings.toml ac_marr --corner ss_1v08_0c --out build/crossings/ac_marr.ss_1v08_0c` |
-| ac_marr | ff_1v08_70c | fc_hz 13.91 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ff_1v08_70c --out build/crossings/ac_marr.ff_1v08_70c` |
-| ac_marr | ss_cap_bcs | fc_hz 24.12 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ss_cap_bcs --out build/crossings/ac_marr.ss_cap_bcs` |
-| ac_marr | ff_cap_wcs | fc_hz 15.93 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ff_cap_wcs --out build/crossings/ac_marr.ff_cap_wcs` |
+| buffer_loop | ss_cap_bcs | pm_deg 89.28 | `signoff sim runs/crossings.toml buffer_loop --corner ss_cap_bcs --out build/crossings/buffer_loop.ss_cap_bcs` |
+| buffer_loop | ff_cap_wcs | pm_deg 90.46 | `signoff sim runs/crossings.toml buffer_loop --corner ff_cap_wcs --out build/crossings/buffer_loop.ff_cap_wcs` |
+| ac_marr | ss_1v08_0c | fc_hz 21.48 | `signoff sim runs/crossings.toml ac_marr --corner ss_1v08_0c --out build/crossings/ac_marr.ss_1v08_0c` |
+| ac_marr | ff_1v08_70c | fc_hz 13.39 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ff_1v08_70c --out build/crossings/ac_marr.ff_1v08_70c` |
+| ac_marr | ss_cap_bcs | fc_hz 24.1 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ss_cap_bcs --out build/crossings/ac_marr.ss_cap_bcs` |
+| ac_marr | ff_cap_wcs | fc_hz 15.26 (missed) | `signoff sim runs/crossings.toml ac_marr --corner ff_cap_wcs --out build/crossings/ac_marr.ff_cap_wcs` |
 
 ## Misses
 
-- bias_mirror at ff_1v08_70c: ratio_err_pct -2.283 (missed), compliance_pct 1.273
-- bias_mirror at ff_cap_wcs: ratio_err_pct -3.877 (missed), compliance_pct 1.582
-- ac_marr at ff_1v08_70c: fc_hz 13.91 (missed)
-- ac_marr at ss_cap_bcs: fc_hz 24.12 (missed)
-- ac_marr at ff_cap_wcs: fc_hz 15.93 (missed)
+- ac_marr at ff_1v08_70c: fc_hz 13.39 (missed)
+- ac_marr at ss_cap_bcs: fc_hz 24.1 (missed)
+- ac_marr at ff_cap_wcs: fc_hz 15.26 (missed)
