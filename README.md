@@ -92,7 +92,7 @@ Each block is one hand-written SPICE subcircuit in netlist/, sized from gm/ID ta
 
 The integrating capacitors are arrays of 70 um cap_cmim units with at most one partial unit each (`make caps`), because the kit's rule MIM.g allows 5625 um2 a device. They hold 560.9 pF in 0.3734 mm2 of MIM (0.3951 mm2 with the bias and buffer capacitors, `make caps`), which exceeds the kit's recommended 0.175 mm2 a chip (MIM.gR) because the specification's 2 nA tail floor sets their size. Each array hangs from its integrator's node through an rppd lead resistor that puts a zero at 3.45 kHz, so that the test-mode filter keeps the damping of the normal-mode one (design failures, entry 26).
 
-The bias mirror array is drawn: `make layout` writes build/layout/golif_bias.gds from layout/golif_bias.py, and signoff/bias_array.toml runs the kit's DRC, LVS and extraction on it. Every filter bench simulates the extracted array (capacitance only); the OTA, the numerator switch array, the buffer and the capacitors are simulated from their schematic netlists.
+The bias mirror array is drawn: `make layout` writes build/layout/golif_bias.gds from layout/golif_bias.py, and signoff/bias_array.toml runs the kit's DRC, LVS and extraction on it. Its units are 11.55/26.2 um PMOS devices in a common-centroid grid with a ring of dummies, and every output has a PMOS cascode with its gate on IPTAT, which holds the units' drains near the reference drains so that their gate tunnelling is the same in both modes (design failures, entries 29 and 31). Every filter bench simulates the extracted array (capacitance only); the OTA, the numerator switch array, the buffer and the capacitors are simulated from their schematic netlists.
 
 ![Bias mirror array](doc/figures/golif_bias.png)
 
