@@ -16,67 +16,45 @@ Seven identical integrators form an inverse follow-the-leader feedback (IFLF) lo
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI run of commit 7eacc52 (.ci/run on a clean clone), with a Netlists column added. Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout (capacitance only); signoff words this "on the schematic". The rows not met, and the parts not built, are listed in signoff/pending with their best figures and reasons, so the run ends SIGNOFF OPEN. The bias array's own configuration, signoff/bias_array.toml, passes DRC, LVS and extraction and misses its test-mode ratio at fast_hot (-3.13% against 2%, extracted; design failures, entry 18).
+The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI run of commit 5722c88 (.ci/run on a clean clone), with a Netlists column added. Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout (capacitance only); signoff words this "on the schematic". The rows not met, and the parts not built, are listed in signoff/pending with their best figures and reasons, so the run ends SIGNOFF OPEN. The bias array's own configuration, signoff/bias_array.toml, passes DRC, LVS, extraction, its test-mode ratio row (-0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot, extracted) and the layout fault, and ends SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Netlists | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Marr centre frequency, 20 Hz within 15% (extracted core) | at least 17, at most 23 | 19.389 | Hz | slow_cold | schematic cells, extracted bias array | 19.389 | 19.564 | met on the schematic |
-| Marr impulse-response normalised L2 error, wavelet scaled to the measured centre frequency (transistors) | at most 15 | 13.664 | % | fast_hot | schematic cells, extracted bias array | 12.778 | 13.664 | met on the schematic |
-| Marr centre-frequency sigma/mean, fixed-seed mismatch at typical (extracted core) | at most 0.03 | 0.028089 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.028089 | 0.028089 | met on the schematic |
-| Output offset sigma, untrimmed, Marr mode, mismatch at typical (transistors) | at most 6 | 2.4948 | mV | typ, sigma of 30 samples | schematic cells, extracted bias array | 2.4948 | 2.4948 | met on the schematic |
-| Test-mode prediction against the directly measured centre frequency, every corner (transistors) | at most 4 | 7.7317 | % | slow_cold | schematic cells, extracted bias array | 0.0011975 | 7.7317 | missed on the schematic |
-| Test-mode prediction error in every typical mismatch sample (transistors) | at most 4 | 2.5612 | % | typ sample 17 | schematic cells, extracted bias array | 0.025016 | 2.5612 | met on the schematic |
-| Supply power, normal mode, Marr, no signal (transistors) | at most 250 | 74.105 | nW | typ | schematic cells, extracted bias array | 74.105 | 74.105 | met on the schematic |
+| Marr centre frequency, 20 Hz within 15% (extracted core) | at least 17, at most 23 | 18.861 | Hz | fast_hot | schematic cells, extracted bias array | 18.861 | 19.497 | met on the schematic |
+| Marr impulse-response normalised L2 error, wavelet scaled to the measured centre frequency (transistors) | at most 15 | 13.8 | % | fast_hot | schematic cells, extracted bias array | 12.775 | 13.8 | met on the schematic |
+| Marr centre-frequency sigma/mean, fixed-seed mismatch at typical (extracted core) | at most 0.03 | 0.022416 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.022416 | 0.022416 | met on the schematic |
+| Output offset sigma, untrimmed, Marr mode, mismatch at typical (transistors) | at most 6 | 2.7882 | mV | typ, sigma of 30 samples | schematic cells, extracted bias array | 2.7882 | 2.7882 | met on the schematic |
+| Test-mode prediction against the directly measured centre frequency, every corner (transistors) | at most 4 | 10.286 | % | fast_hot | schematic cells, extracted bias array | 0.00019832 | 10.286 | missed on the schematic |
+| Test-mode prediction error in every typical mismatch sample (transistors) | at most 4 | 1.6505 | % | typ sample 28 | schematic cells, extracted bias array | 0.016102 | 1.6505 | met on the schematic |
+| Supply power, normal mode, Marr, no signal (transistors) | at most 250 | 73.92 | nW | typ | schematic cells, extracted bias array | 73.92 | 73.92 | met on the schematic |
 | State-space model against transistors, Marr centre frequency (model and transistors) | at most 5 |  | % |  | not built |  |  | not measured |
-| Smallest integrator tail current in the whole filter (transistors) | at least 2 | 2.285 | nA | slow_cold | schematic cells, extracted bias array | 2.285 | 2.9596 | met on the schematic |
-| Numerator-switch leakage over the smallest tail current (transistors) | at most 5 | 0.14793 | % | fast_hot | schematic cells, extracted bias array | 0.14793 | 0.14793 | met on the schematic |
-| Whole filter from power-up, synthetic ECG record, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 7.3861 | % | typ | schematic cells, extracted bias array | 7.3861 | 7.3861 | met on the schematic |
-| Whole filter from power-up, one synthetic ECG beat, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 7.1781 | % | typ | schematic cells, extracted bias array | 4.7653 | 7.1781 | met on the schematic |
-| Output buffer loop phase margin with its load, worst of normal and test mode (transistors) | at least 60 | 89.159 | deg | fast_hot | schematic cells, extracted bias array | 89.159 | 90.889 | met |
+| Smallest integrator tail current in the whole filter (transistors) | at least 2 | 2.2841 | nA | slow_cold | schematic cells, extracted bias array | 2.2841 | 2.8659 | met on the schematic |
+| Numerator-switch leakage over the smallest tail current (transistors) | at most 5 | 0.15115 | % | fast_hot | schematic cells, extracted bias array | 0.15115 | 0.15115 | met on the schematic |
+| Whole filter from power-up, synthetic ECG record, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 7.2013 | % | typ | schematic cells, extracted bias array | 7.2013 | 7.2013 | met on the schematic |
+| Whole filter from power-up, one synthetic ECG beat, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 7.3049 | % | slow_cold | schematic cells, extracted bias array | 5.3118 | 7.3049 | met on the schematic |
+| Output buffer loop phase margin with its load, worst of normal and test mode (transistors) | at least 60 | 89.164 | deg | fast_hot | schematic cells, extracted bias array | 89.164 | 90.892 | met |
 | Self-checking bench of the control logic against its reference model (RTL) | at most 0 |  |  |  | not built |  |  | not measured |
 | Outputs left unknown after reset (RTL) | at most 0 |  |  |  | not built |  |  | not measured |
 | Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not built |  |  | not measured |
 | Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not built |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  |  |  | not built |  |  | not measured |
-| Gaussian impulse-response normalised L2 error, scaled as for Marr (transistors) | at most 10 | 10.631 | % | slow_cold | schematic cells, extracted bias array | 7.9853 | 10.631 | missed on the schematic (stretch) |
+| Gaussian impulse-response normalised L2 error, scaled as for Marr (transistors) | at most 10 | 10.626 | % | slow_cold | schematic cells, extracted bias array | 8.1061 | 10.626 | missed on the schematic (stretch) |
 | Dynamic range at 1% THD (model), noise from .noise of the transistors | at least 40 |  | dB |  | not built |  |  | not measured (stretch) |
-| Operating point of the filter benches against the settled power-up state, Marr normal and test mode (transistors) | at most 1 | 0.34724 | mV | typ | schematic cells, extracted bias array | 0.13037 | 0.34724 | met on the schematic |
-| Bias follower loop phase margin at IPTAT, worst of both modes with 1 pF and 10 pF on the pin (transistors) | at least 60 | 66.124 | deg | slow_cold | schematic cells, extracted bias array | 66.124 | 71.377 | met |
-| Integrator 1 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0046348 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0046348 | 0.0046348 | met on the schematic |
-| Integrator 2 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0033541 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0033541 | 0.0033541 | met on the schematic |
-| Integrator 3 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0033239 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0033239 | 0.0033239 | met on the schematic |
-| Integrator 4 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0049869 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0049869 | 0.0049869 | met on the schematic |
-| Integrator 5 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0052953 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0052953 | 0.0052953 | missed on the schematic |
-| Integrator 6 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0041814 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0041814 | 0.0041814 | met on the schematic |
-| Integrator 7 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0050868 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0050868 | 0.0050868 | missed on the schematic |
+| Operating point of the filter benches against the settled power-up state, Marr normal and test mode (transistors) | at most 1 | 0.38694 | mV | typ | schematic cells, extracted bias array | 0.24489 | 0.38694 | met on the schematic |
+| Bias follower loop phase margin at IPTAT, worst of both modes with 1 pF and 10 pF on the pin (transistors) | at least 60 | 66.998 | deg | slow_cold | schematic cells, extracted bias array | 66.998 | 67.797 | met |
+| Integrator 1 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0032618 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0032618 | 0.0032618 | met on the schematic |
+| Integrator 2 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0053337 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0053337 | 0.0053337 | missed on the schematic |
+| Integrator 3 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0039134 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0039134 | 0.0039134 | met on the schematic |
+| Integrator 4 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0039523 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0039523 | 0.0039523 | met on the schematic |
+| Integrator 5 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0032962 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0032962 | 0.0032962 | met on the schematic |
+| Integrator 6 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0037991 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0037991 | 0.0037991 | met on the schematic |
+| Integrator 7 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0052117 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0052117 | 0.0052117 | missed on the schematic |
 
+Each cell's gm sigma/mean over 30 typical samples (ota_match): 0.326%, 0.533%, 0.391%, 0.395%, 0.330%, 0.380% and 0.521% for cells 1 to 7. The crossing corners, outside the locked ones, are in runs/crossings.md (`make crossings`, schematic netlists), with their misses.
 
-Each cell's gm sigma/mean over 30 typical samples (ota_match): 0.463%, 0.335%, 0.332%, 0.499%, 0.530%, 0.418% and 0.509% for cells 1 to 7. The crossing corners, outside the locked ones, are in runs/crossings.md (`make crossings`, schematic netlists), with their misses.
+The figure below comes from `make typ` (impulse_marr and impulse_gauss at typ, schematic cells with the extracted bias array).
 
 ![Impulse responses at typ](doc/figures/impulse_typ.png)
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Marr centre frequency, 20 Hz within 15% (extracted core) | at least 17, at most 23 | 18.259 | Hz | slow_cold | 18.259 | 21.484 | met on the schematic |
-| Marr impulse-response normalised L2 error, wavelet scaled to the measured centre frequency (transistors) | at most 15 | 15.291 | % | fast_hot | 10.934 | 15.291 | missed on the schematic |
-| Marr centre-frequency sigma/mean, fixed-seed mismatch at typical (extracted core) | at most 0.03 | 0.097569 |  | typ, sigma/mean of 30 samples | 0.097569 | 0.097569 | missed on the schematic |
-| Output offset sigma, untrimmed, Marr mode, mismatch at typical (transistors) | at most 6 | 2.4197 | mV | typ, sigma of 30 samples | 2.4197 | 2.4197 | met on the schematic |
-| Test-mode prediction against the directly measured centre frequency, every corner (transistors) | at most 4 | 1.6913 | % | fast_hot | 0.052025 | 1.6913 | met on the schematic |
-| Test-mode prediction error in every typical mismatch sample (transistors) | at most 4 |  | % |  |  |  | not measured |
-| Supply power, normal mode, Marr, no signal (transistors) | at most 250 | 51.295 | nW | typ | 51.295 | 51.295 | met on the schematic |
-| State-space model against transistors, Marr centre frequency (model and transistors) | at most 5 |  | % |  |  |  | not measured |
-| Smallest integrator tail current in the whole filter (transistors) | at least 2 | 2.2853 | nA | slow_cold | 2.2853 | 2.9114 | met on the schematic |
-| Numerator-switch leakage over the smallest tail current (transistors) | at most 5 | 0.14925 | % | fast_hot | 0.14925 | 0.14925 | met on the schematic |
-| Whole filter from power-up, synthetic ECG record, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 8.0976 | % | typ | 8.0976 | 8.0976 | met on the schematic |
-| Whole filter from power-up, one synthetic ECG beat, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 8.2884 | % | slow_cold | 6.2213 | 8.2884 | met on the schematic |
-| Output buffer loop phase margin with its load, worst of normal and test mode (transistors) | at least 60 | 89.417 | deg | fast_hot | 89.417 | 91.019 | met on the schematic |
-| Self-checking bench of the control logic against its reference model (RTL) | at most 0 |  |  |  |  |  | not measured |
-| Outputs left unknown after reset (RTL) | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Gaussian impulse-response normalised L2 error, scaled as for Marr (transistors) | at most 10 | 8.8327 | % | slow_cold | 8.571 | 8.8327 | met on the schematic (stretch) |
-| Dynamic range at 1% THD (model), noise from .noise of the transistors | at least 40 |  | dB |  |  |  | not measured (stretch) |
 
 ## Blocks
 

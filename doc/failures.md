@@ -154,4 +154,4 @@ A folded-cascode integrator OTA was built as a prototype with its own bench (net
 
 The variance split of entry 24 left the bias array with 0.305% of each cell's gm sigma/mean and the OTA with 0.295%, so the array's units were doubled to 11.55/26.2 um (303 um2, W/L unchanged), which the output cascodes of entry 29 allow because the units' gate-drain tunnelling now cancels. By the same sensitivities (central steps of 1 mV and 1% on each tail and on the reference), each cell now expects 0.37% (array 0.22%). The larger gate line dropped the follower loop margin to 62.8 degrees at fast_hot with two 8.2 pF capacitors, and a third, placed under the wider array at no area cost, restored 67.0 degrees or more at every corner (bias_loop, extracted). The test-mode ratio reads -0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot (bias_mirror, extracted), and the array grew from 70,966 to 108,903 um2.
 
-The added capacitor reordered the extracted netlist and so every fixed-seed draw. On the 30 typical samples cells 2 and 7 then read 0.533% and 0.521% (ota_match), from the OTA's draws (0.41%) more than the array's (0.27% and 0.23%), and over both seed sets the OTA's part reads 0.329%, above its sensitivity estimate of 0.295%. The design was kept for its expected figure, not judged on the seeds. op_check at slow_cold rose from 0.37 to 0.91 mV against 1 mV, all of it on IPTAT, and impulse_gauss at slow_cold lost its operating point after the change of mode (timestep too small in the pseudo-transient, CI run of commit 4dbee64). Both came from the pseudo-transient operating point, which every slow_cold filter bench needed because the fixture's guesses were typical ones (the gate line guess was 74 mV off there). The fixture now carries the settled slow_cold values for a supply below 1.14 V, Newton converges from them, op_check at slow_cold reads 0.24 mV and impulse_gauss runs (`signoff sim signoff/golif.toml op_check --corner slow_cold` and `impulse_gauss --corner slow_cold`), and the slow_cold benches no longer take 9 to 13 minutes each in CI.
+The added capacitor reordered the extracted netlist and so every fixed-seed draw. On the 30 typical samples cells 2 and 7 then read 0.533% and 0.521% (ota_match), from the OTA's draws (0.41%) more than the array's (0.27% and 0.23%), and over both seed sets the OTA's part reads 0.329%, above its sensitivity estimate of 0.295%. The design was kept for its expected figure, not judged on the seeds. op_check at slow_cold rose from 0.37 to 0.91 mV against 1 mV, all of it on IPTAT, and impulse_gauss at slow_cold lost its operating point after the change of mode (timestep too small in the pseudo-transient, CI run of commit 4dbee64). Both came from the pseudo-transient operating point, which every slow_cold filter bench needed because the fixture's guesses were typical ones (the gate line guess was 74 mV off there). The fixture now carries the settled slow_cold values for a supply below 1.14 V, Newton converges from them, op_check at slow_cold reads 0.24 mV and impulse_gauss runs (`signoff sim signoff/golif.toml op_check --corner slow_cold` and `impulse_gauss --corner slow_cold`), and in CI the sign-off's spec step fell from 1564 s to 829 s (commits 4dbee64 and the next). buffer_loop, whose deck carries no guesses, still falls back and takes 11 minutes at slow_cold.
