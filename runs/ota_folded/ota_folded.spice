@@ -2,13 +2,14 @@ Golif folded OTA testbench: gm, phase, headroom and saturation of the ratio devi
 * ------------------------------------------------------------------------------
 * ota_folded.spice: folded-cascode OTA gm, phase and saturation testbench
 * ------------------------------------------------------------------------------
-.include ../netlist/golif_ota_folded.spice
+.include golif_ota_folded.spice
 
 * ------------------------------------------------------------------------------
 * bias array with its gate line brought out
 * ------------------------------------------------------------------------------
 * A copy of golif_bias with the gate line as a port, so that VBP is driven as
-* the filter would drive it. Every device is as in netlist/golif_bias.spice.
+* the filter would drive it. It is the array as it was before its output
+* cascodes and 303 um2 units (commit f4cfc18), not the present one.
 .subckt golif_bias_gate VDD VSS IPTAT TM T1 T2 T3 T4 T5 T6 T7 TA TB gate
 xref0     IPTAT        gate VDD VDD sg13_lv_pmos w=8.15u    l=18.5u ng=1  as=2.771p  ad=2.771p  ps=16.98u  pd=16.98u
 xref_sw   ref_switched gate VDD VDD sg13_lv_pmos w=122.25u  l=18.5u ng=15 as=41.57p  ad=41.57p  ps=254.7u  pd=254.7u

@@ -148,7 +148,7 @@ With the tunnelling no longer added to the tails in normal mode, the test-mode p
 
 ## 30 Test-mode ratio over the corners, third attempt: a folded OTA prototype
 
-A folded-cascode integrator OTA was built as a prototype with its own bench (netlist/golif_ota_folded.spice and bench/ota_folded.spice on the repository's branch ota-folded, configuration runs/ota_folded.toml there). Its PMOS pair folds into NMOS sinks held at 0.15 to 0.18 V by cascodes, so every NMOS is saturated whatever its V_GS. Side B's cascode is seven common-gate units of which one drains OUT, side A's cascode feeds a PMOS 6:1 split, and the sinks and the cascode gate are biased from the bias array's gate line through a new port. At typ, slow_cold and fast_hot its test-mode over normal-mode gm reads 15.338, 15.380 and 15.430 (within 0.6%), and the step of excess phase between 20 Hz in normal mode and 320 Hz in test mode -0.733, -0.720 and -0.846 degrees (within 0.11 degrees), against 15.49 to 16.73 and 2.6 degrees of move for the present OTA. Its gm sigma/mean is 0.21% over 30 typical samples (schematic, tails from ideal PTAT sources, gate line from the schematic array). Two figures miss: the DC gain is 31 to 39 dB, because sg13_lv_nmos carries 16 to 17% more current at 1.05 V of drain than at 0.25 V even at L = 170 um, which also forced the output unit of the common-gate split to be drawn 18% wider than its seventh, and the normal-mode offset at fast_hot is -8.4 mV. Its supply is 7.4 nA at typ in normal mode. It is not in the filter yet: that needs the gate line as a port of the drawn array, a refit with its smaller excess phase, capacitors without the series resistors of entry 26, and a check of the filter with that gain.
+A folded-cascode integrator OTA was built as a prototype with its own bench (runs/ota_folded/, with its own configuration; `signoff sim runs/ota_folded/ota_folded.toml ota_folded --corner CORNER --samples 0`). Its PMOS pair folds into NMOS sinks held at 0.15 to 0.18 V by cascodes, so every NMOS is saturated whatever its V_GS. Side B's cascode is seven common-gate units of which one drains OUT, side A's cascode feeds a PMOS 6:1 split, and the sinks and the cascode gate are biased from the bias array's gate line through a new port. At typ, slow_cold and fast_hot its test-mode over normal-mode gm reads 15.338, 15.380 and 15.430 (within 0.6%), and the step of excess phase between 20 Hz in normal mode and 320 Hz in test mode -0.733, -0.720 and -0.846 degrees (within 0.11 degrees), against 15.49 to 16.73 and 2.6 degrees of move for the present OTA. Its gm sigma/mean is 0.21% over 30 typical samples (schematic, tails from ideal PTAT sources, gate line from the schematic array). Two figures miss: the DC gain is 31 to 39 dB, because sg13_lv_nmos carries 16 to 17% more current at 1.05 V of drain than at 0.25 V even at L = 170 um, which also forced the output unit of the common-gate split to be drawn 18% wider than its seventh, and the normal-mode offset at fast_hot is -8.4 mV. Its supply is 7.4 nA at typ in normal mode. It is not in the filter yet: that needs the gate line as a port of the drawn array, a refit with its smaller excess phase, capacitors without the series resistors of entry 26, and a check of the filter with that gain.
 
 ## 31 Bias units of twice the area for the integrators' gm matching
 
