@@ -115,7 +115,7 @@ xcomp3   IPTAT        gate   cap_cmim w=74u l=74u
 * ------------------------------------------------------------------------------
 * test-mode switch
 * ------------------------------------------------------------------------------
-* An NMOS switch is used so that, when off, its gate is 0.2 V or more below
+* An NMOS switch is used so that, when off, its gate is 0.19 V or more below
 * both terminals and it leaks nothing into IPTAT.
 xswitch  ref_switched tm_inv IPTAT VSS sg13_lv_nmos w=0.5u l=1u  $ off, 0.6 pA tunnelling into IPTAT at fast_hot, on, 1.2 mV drop
 xinv_p   tm_inv       TM     VDD   VDD sg13_lv_pmos w=0.5u l=2u  $ long and narrow, little leakage
