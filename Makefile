@@ -10,7 +10,7 @@ FC_HZ  ?= 19.8
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS      := 1
 
-.PHONY: setup build gmid cases caps fit typ tester test signoff layout layout-figure model sweeps crossings clean
+.PHONY: setup build gmid cases caps fit typ tester test signoff layout layout-figure logic model sweeps crossings clean
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -49,6 +49,9 @@ layout:
 
 layout-figure:
 	$(PYTHON) layout/golif_bias.py --out build/layout/golif_bias.gds --png doc/figures/golif_bias.png
+
+logic:
+	$(PYTHON) -m golif.bench_logic --out build/logic
 
 crossings:
 	$(PYTHON) -m golif.crossings --out runs/crossings.md
