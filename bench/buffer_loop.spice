@@ -34,6 +34,21 @@ xclead lead vss     cap_cmim w=73u l=73u
 
 .param tm=0
 
+* Operating-point guesses
+* The settled values of the filter fixture, normal (tm = 0) and test mode
+* (tm = 1), at slow_cold below 1.14 V and at typ otherwise. Without them each of
+* the four sweeps fell back to the 2 s pseudo-transient, 16 minutes a corner.
+.nodeset v(out)=0.4 v(inn)=0.4 v(in)=0.4 v(lead)=0.4
+.nodeset v(iptat)={vdd < 1.14 ? 0.401-0.208*tm : 0.673-0.230*tm} v(xbias.gate)={vdd < 1.14 ? 0.809-0.080*tm : vdd-0.197-0.088*tm}
+.nodeset v(xbias.ref_switched)={vdd < 1.14 ? 0.401+0.679*tm : 0.673+tm*(vdd-0.673)}
+.nodeset v(xbias.t1_drain)={vdd < 1.14 ? 0.736-0.005*tm : 0.922-0.122*tm} v(xbias.t2_drain)={vdd < 1.14 ? 0.736-0.005*tm : 0.922-0.122*tm} v(xbias.t3_drain)={vdd < 1.14 ? 0.736-0.005*tm : 0.922-0.122*tm} v(xbias.t4_drain)={vdd < 1.14 ? 0.736-0.005*tm : 0.922-0.122*tm} v(xbias.t5_drain)={vdd < 1.14 ? 0.736-0.005*tm : 0.922-0.122*tm} v(xbias.t6_drain)={vdd < 1.14 ? 0.736-0.005*tm : 0.922-0.122*tm} v(xbias.t7_drain)={vdd < 1.14 ? 0.736-0.005*tm : 0.922-0.122*tm}
+.nodeset v(xbias.ta_drain)={vdd < 1.14 ? 0.734-0.029*tm : 0.919-0.122*tm}
+.nodeset v(xbias.tb_drain)={vdd < 1.14 ? 0.739+0.013*tm : 0.925-0.122*tm} v(tail)={vdd < 1.14 ? 0.670+0.080*tm : 0.596+0.088*tm}
+.nodeset v(xota.da)={vdd < 1.14 ? 0.192+0.129*tm : 0.142+0.110*tm} v(xota.db)={vdd < 1.14 ? 0.192+0.129*tm : 0.142+0.110*tm}
+.nodeset v(xota.xad)={vdd < 1.14 ? 0.070+0.045*tm : 0.082+0.030*tm} v(xota.xbd)={vdd < 1.14 ? 0.070+0.045*tm : 0.082+0.030*tm}
+.nodeset v(xota.xao)={vdd < 1.14 ? 0.074+0.043*tm : 0.089+0.015*tm} v(xota.xbo)={vdd < 1.14 ? 0.078+0.042*tm : 0.097+0.015*tm}
+.nodeset v(xota.dp)={vdd < 1.14 ? 0.736-0.101*tm : vdd-0.276-0.110*tm}
+
 .control
 set num_threads=1
 save v(out) v(inn) i(vinj) v(vdd)

@@ -1,0 +1,161 @@
+# ------------------------------------------------------------------------------
+# datasheet.py: datasheet curves from a whole sign-off run
+# ------------------------------------------------------------------------------
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from golif import measure, post, wavelet  # noqa: E402
+
+CORNERS = ("typ", "slow_cold", "fast_hot")
+TITLES = {"marr": "Marr mode", "gauss": "Gaussian mode"}
+SOURCE = "schematic cells, extracted bias array"
+
+
+def run_folder(runs, bench, corner, name):
+    folder = Path(runs) / bench / corner
+    if not (folder / name).is_file():
+        raise ValueError(f"no {name} in {folder}; the datasheet needs a whole signoff run")
+    return folder
+
+
+def samples(runs, bench, name):
+    folders = sorted((Path(runs) / bench).glob("typ_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    found = [folder for folder in folders if (folder / name).is_file()]
+    if len(found) < 2:
+        raise ValueError(f"fewer than two mismatch samples of {bench} under {runs}")
+    return found
+
+
+def save(figure, out, name):
+    out.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(out / name)
+    plt.close(figure)
+    print(f"wrote {out / name}")
+
+
+# ------------------------------------------------------------------------------
+# curves
+# ------------------------------------------------------------------------------
+def impulse(runs, out, label):
+    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.0), dpi=100)
+    for axis, mode in zip(axes, wavelet.MODES):
+        for corner in CORNERS:
+            folder = run_folder(runs, "impulse_gauss", corner, f"response_{mode}.txt")
+            fc = post.centre_frequency(folder, "response_marr.txt")
+            frequency, values = measure.read_complex(folder / f"response_{mode}.txt")
+            time, response = measure.impulse_from_ac(frequency, values)
+            keep = time <= post.IMPULSE_WINDOW_S
+            error, _ = wavelet.l2_error(time[keep], response[keep], mode, fc)
+            axis.plot(1e3 * time[keep], response[keep] / np.linalg.norm(response[keep]),
+                      label=f"{corner}, {error:.1f} %")
+        axis.set_xlim(0, 200)
+        axis.set_xlabel("time (ms)")
+        axis.set_title(TITLES[mode], fontsize=10)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7, title="corner, L2 error", title_fontsize=7)
+    axes[0].set_ylabel("normalised impulse response")
+    figure.suptitle(f"impulse_gauss, {label}, {SOURCE}", fontsize=8)
+    save(figure, out, "impulse_corners.png")
+
+
+def magnitude(runs, out, label):
+    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.0), dpi=100)
+    for corner in CORNERS:
+        folder = run_folder(runs, "ac_marr", corner, "ac_marr.txt")
+        frequency, (values,) = measure.read_columns(folder / "ac_marr.txt", 1)
+        fc = measure.peak_of_magnitude(frequency, values)
+        axes[0].semilogx(frequency, 20 * np.log10(values), label=f"{corner}, f_c {fc:.2f} Hz")
+        folder = run_folder(runs, "impulse_gauss", corner, "response_gauss.txt")
+        frequency, response = measure.read_complex(folder / "response_gauss.txt")
+        axes[1].semilogx(frequency, 20 * np.log10(np.abs(response)), label=corner)
+    for axis, mode, bench in zip(axes, wavelet.MODES, ("ac_marr", "impulse_gauss")):
+        axis.set_xlim(1, 250)
+        axis.set_ylim(-60, 10)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_title(f"{TITLES[mode]} ({bench})", fontsize=10)
+        axis.grid(alpha=0.3, which="both")
+        axis.legend(fontsize=7)
+    axes[0].set_ylabel("|H| (dB)")
+    figure.suptitle(f"{label}, {SOURCE}", fontsize=8)
+    save(figure, out, "magnitude_corners.png")
+
+
+def fc_histogram(runs, out, label):
+    centres = [post.centre_frequency(folder) for folder in samples(runs, "ac_marr", "ac_marr.txt")]
+    mean, sigma = float(np.mean(centres)), float(np.std(centres, ddof=1))
+    figure, axis = plt.subplots(figsize=(4.5, 3.0), dpi=100)
+    axis.hist(centres, bins=12, color="tab:blue", alpha=0.8)
+    axis.set_xlabel("Marr f_c (Hz)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"ac_marr, {len(centres)} typical mismatch samples\n"
+                   f"mean {mean:.2f} Hz, sigma/mean {100 * sigma / mean:.2f} %", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, f"{label}, {SOURCE}", fontsize=6)
+    save(figure, out, "fc_mismatch.png")
+
+
+def prediction(runs, out, label):
+    numbers, errors = [], []
+    for folder in samples(runs, "tm_predict", "command.log"):
+        found = measure.printed_figures(folder / "command.log", r"signed_error_pct")
+        if "signed_error_pct" not in found:
+            raise ValueError(f"{folder / 'command.log'} holds no signed_error_pct")
+        numbers.append(int(folder.name.split("_")[-1]))
+        errors.append(found["signed_error_pct"])
+    figure, axis = plt.subplots(figsize=(4.5, 3.0), dpi=100)
+    axis.bar(numbers, errors, color="tab:blue")
+    for limit in (-4, 4):
+        axis.axhline(limit, color="tab:red", linestyle="--", linewidth=1)
+    axis.set_xlabel("typical mismatch sample")
+    axis.set_ylabel("prediction error (%)")
+    axis.set_title(f"tm_predict, worst {max(abs(value) for value in errors):.2f} %", fontsize=9)
+    axis.grid(alpha=0.3)
+    figure.text(0.01, 0.01, f"{label}, {SOURCE}", fontsize=6)
+    save(figure, out, "tm_prediction.png")
+
+
+def ecg_beat(runs, out, label):
+    folder = run_folder(runs, "ecg_beat", "typ", "ecg_beat_marr.txt")
+    beat = np.loadtxt(post.CASES / "ecg_beat.csv")
+    figure, axes = plt.subplots(3, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
+    axes[0].plot(beat[:, 0], 1e3 * beat[:, 1], color="black")
+    axes[0].set_ylabel("VIN - VCM (mV)")
+    for axis, mode in zip(axes[1:], wavelet.MODES):
+        time, (vout,) = measure.read_columns(folder / f"ecg_beat_{mode}.txt", 1)
+        baseline = measure.settled_mean(time, vout, *post.BASELINE_S)
+        axis.plot(time, 1e3 * (vout - baseline))
+        axis.set_ylabel(f"{TITLES[mode]}\nVOUT (mV)", fontsize=8)
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[-1].set_xlim(0.8, 1.9)
+    axes[-1].set_xlabel("time (s)")
+    axes[0].set_title(f"ecg_beat at typ, {label}, {SOURCE}", fontsize=8)
+    save(figure, out, "ecg_beat.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="datasheet curves from the run folders of signoff run signoff/golif.toml")
+    parser.add_argument("--runs", default="build/signoff/golif/spec")
+    parser.add_argument("--label", required=True, help="the run that made the folders, printed on each curve")
+    parser.add_argument("--out", default="doc/figures")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    try:
+        for curve in (impulse, magnitude, fc_histogram, prediction, ecg_beat):
+            curve(arguments.runs, out, arguments.label)
+    except ValueError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
