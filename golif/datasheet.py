@@ -126,12 +126,14 @@ def ecg_beat(runs, out, label):
     folder = run_folder(runs, "ecg_beat", "typ", "ecg_beat_marr.txt")
     beat = np.loadtxt(post.CASES / "ecg_beat.csv")
     figure, axes = plt.subplots(3, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
-    axes[0].plot(beat[:, 0], 1e3 * beat[:, 1], color="black")
+    keep = beat[:, 0] >= 0.8
+    axes[0].plot(beat[keep, 0], 1e3 * beat[keep, 1], color="black")
     axes[0].set_ylabel("VIN - VCM (mV)")
     for axis, mode in zip(axes[1:], wavelet.MODES):
         time, (vout,) = measure.read_columns(folder / f"ecg_beat_{mode}.txt", 1)
         baseline = measure.settled_mean(time, vout, *post.BASELINE_S)
-        axis.plot(time, 1e3 * (vout - baseline))
+        keep = time >= 0.8
+        axis.plot(time[keep], 1e3 * (vout[keep] - baseline))
         axis.set_ylabel(f"{TITLES[mode]}\nVOUT (mV)", fontsize=8)
     for axis in axes:
         axis.grid(alpha=0.3)
