@@ -155,3 +155,13 @@ A folded-cascode integrator OTA was built as a prototype with its own bench (run
 The variance split of entry 24 left the bias array with 0.305% of each cell's gm sigma/mean and the OTA with 0.295%, so the array's units were doubled to 11.55/26.2 um (303 um2, W/L unchanged), which the output cascodes of entry 29 allow because the units' gate-drain tunnelling now cancels. By the same sensitivities (central steps of 1 mV and 1% on each tail and on the reference), each cell now expects 0.37% (array 0.22%). The larger gate line dropped the follower loop margin to 62.8 degrees at fast_hot with two 8.2 pF capacitors, and a third, placed under the wider array at no area cost, restored 67.0 degrees or more at every corner (bias_loop, extracted). The test-mode ratio reads -0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot (bias_mirror, extracted), and the array grew from 70,966 to 108,903 um2.
 
 The added capacitor reordered the extracted netlist and so every fixed-seed draw. On the 30 typical samples cells 2 and 7 then read 0.533% and 0.521% (ota_match), from the OTA's draws (0.41%) more than the array's (0.27% and 0.23%), and over both seed sets the OTA's part reads 0.329%, above its sensitivity estimate of 0.295%. The design was kept for its expected figure, not judged on the seeds. op_check at slow_cold rose from 0.37 to 0.91 mV against 1 mV, all of it on IPTAT, and impulse_gauss at slow_cold lost its operating point after the change of mode (timestep too small in the pseudo-transient, CI run of commit 4dbee64). Both came from the pseudo-transient operating point, which every slow_cold filter bench needed because the fixture's guesses were typical ones (the gate line guess was 74 mV off there). The fixture now carries the settled slow_cold values for a supply below 1.14 V, Newton converges from them, op_check at slow_cold reads 0.24 mV and impulse_gauss runs (`signoff sim signoff/golif.toml op_check --corner slow_cold` and `impulse_gauss --corner slow_cold`), and in CI the sign-off's spec step fell from 1564 s to 829 s (commits 4dbee64 and the next). buffer_loop, whose deck carries no guesses, still falls back and takes 11 minutes at slow_cold.
+
+## 32 Buffer loop bench without operating-point guesses
+
+bench/buffer_loop.spice carried no guesses, so at typ and slow_cold Newton failed and each of its four AC sweeps (two modes, two loads) repeated the 2 s pseudo-transient. The bench took about 16 minutes at each of those corners and was the longest pole of CI (CI run of commit dcab70a). The deck now takes the filter fixture's guesses for the buffer's own nodes and the bias line, and Newton converges at every corner. The bench takes 3.8 s at typ, and its margins read 89.90, 90.83 and 89.16 degrees at typ, slow_cold and fast_hot against 90.00, 90.89 and 89.16 from the pseudo-transient state (`signoff sim signoff/golif.toml buffer_loop --corner CORNER`).
+
+In the same run the Marr swap fault reran the 10-minute ECG record at every corner. It now aims at marr_l2, which the plan names and which impulse_marr measures in under a minute (198.4% at typ with the patch).
+
+## 33 Committed fit edited by hand
+
+The bias ratios typed into the fit model in commit 4dbee64 changed the fit's test-mode figures and cost (7.210749 to 7.210754) while golif/coefficients.json kept the old report, so the test that rebuilds the file from its own poles failed in CI. The file is now written by `python3 -m golif.fit` from its poles again, and only the fit writes it.
