@@ -10,7 +10,7 @@ FC_HZ  ?= 19.8
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS      := 1
 
-.PHONY: setup build gmid cases caps fit typ tester test signoff layout layout-figure logic model sweeps crossings clean
+.PHONY: setup build gmid cases caps fit typ tester test signoff layout layout-figure logic model sweeps crossings settle clean
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -55,6 +55,9 @@ logic:
 
 crossings:
 	$(PYTHON) -m golif.crossings --out runs/crossings.md
+
+settle: layout
+	$(PYTHON) -m golif.settling --out runs/settling.md
 
 model sweeps:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
