@@ -4,15 +4,15 @@
 // Clock: 32.768 kHz nominal, 16 kHz to 40 kHz. The range holds a watch crystal
 // and an untrimmed on-chip RC oscillator (-50% to +22%). Every count below is
 // sized at 40 kHz, so it only grows longer at a slower clock (valid_o waits
-// 1.5 s at 16 kHz).
+// 1.0 s at 16 kHz).
 `timescale 1ns / 1ps
 
 module golif_ctrl #(
-    // Worst slow_cold settling of VOUT after power-up, a tap change or leaving
-    // test mode. 600 ms is a provisional bound over the three until the
-    // transistor benches measure them (VOUT settles near 0.35 s after power-up
-    // at typical).
-    parameter int SETTLE_MS    = 600,
+    // VOUT settling at slow_cold from the mode_settle bench (schematic OTA,
+    // extracted bias array): 329.6 ms after power-up, 57.7 ms after a tap
+    // change, 70.2 ms after leaving test mode. fast_hot power-up takes
+    // 275.7 ms. 400 ms covers the worst of them with 21% to spare.
+    parameter int SETTLE_MS    = 400,
     parameter int CLOCK_MAX_HZ = 40_000
 ) (
     input  logic clk,

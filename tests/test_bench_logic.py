@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------------------
 # test_bench_logic.py: control logic testbench driver
 # ------------------------------------------------------------------------------
+import re
+
 import pytest
 
 from golif import bench_logic
@@ -55,3 +57,20 @@ def test_bench_that_stops_early_fails(tmp_path):
     early.write_text("module golif_ctrl_tb; initial $display(\"failures = 0\\nunknown_outputs = 0\"); endmodule\n")
     with pytest.raises(RuntimeError):
         bench_logic.simulate(tmp_path / "run", [str(early)])
+
+
+def parameter(path, name):
+    text = (bench_logic.ROOT / path).read_text()
+    found = re.findall(rf"(?:parameter|localparam) int\s+{name}\s*=\s*([\d_]+)\s*[,;)]", text)
+    assert found, f"{name} not found in {path}"
+    return {int(value.replace("_", "")) for value in found}
+
+
+def test_bench_counts_the_logic_default():
+    settle_ms = parameter("rtl/golif_ctrl.sv", "SETTLE_MS")
+    clock_hz = parameter("rtl/golif_ctrl.sv", "CLOCK_MAX_HZ")
+    assert len(settle_ms) == 1 and len(clock_hz) == 1
+    assert parameter("bench/logic/golif_ctrl_tb.sv", "SETTLE_MS") == settle_ms
+    assert parameter("bench/logic/golif_ctrl_tb.sv", "CLOCK_MAX_HZ") == clock_hz
+    cycles = settle_ms.pop() * clock_hz.pop() // 1000
+    assert parameter("bench/logic/golif_ctrl_model.sv", "SETTLE") == {cycles}

@@ -8,7 +8,7 @@
 
 module golif_ctrl_model #(
     parameter int GAP    = 4,
-    parameter int SETTLE = 24_000
+    parameter int SETTLE = 16_000
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -8,7 +8,7 @@
 // -----------------------------------------------------------------------------
 module golif_ctrl_check #(
     parameter string NAME         = "logic",
-    parameter int    SETTLE_MS    = 600,
+    parameter int    SETTLE_MS    = 400,
     parameter int    CLOCK_MAX_HZ = 40_000,
     parameter int    GAP          = 4,
     parameter int    CHECK_NS     = 24_500
@@ -127,9 +127,9 @@ module golif_ctrl_tb;
     localparam int RANDOM_CYCLES = 30_000;
     localparam int SEED          = 1;
     localparam int CLOCK_MAX_HZ  = 40_000;
-    localparam int SETTLE_MS     = 600;
+    localparam int SETTLE_MS     = 400;
 
-    // The short instance counts 1 ms (40 cycles) in place of 600 ms for speed
+    // The short instance counts 1 ms (40 cycles) in place of 400 ms for speed
     localparam int SHORT_SETTLE_MS = 1;
     localparam int SHORT_SETTLE    = SHORT_SETTLE_MS * CLOCK_MAX_HZ / 1000;
     localparam int REAL_SETTLE     = SETTLE_MS * CLOCK_MAX_HZ / 1000;
