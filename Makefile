@@ -10,7 +10,7 @@ FC_HZ  ?= 19.8
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS      := 1
 
-.PHONY: setup build gmid cases caps fit typ tester test signoff layout layout-figure logic model sweeps crossings clean
+.PHONY: setup build gmid cases caps fit typ tester test signoff layout layout-figure logic flow model sweeps crossings clean
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -52,6 +52,9 @@ layout-figure:
 
 logic:
 	$(PYTHON) -m golif.bench_logic --out build/logic
+
+flow:
+	$(PYTHON) -m golif.flow --out build/flow
 
 crossings:
 	$(PYTHON) -m golif.crossings --out runs/crossings.md
