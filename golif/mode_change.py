@@ -43,7 +43,7 @@ HANDOFF_S = 2e-3
 LOGIC_EDGE_S = 20e-9
 CHANGE_STEP = "0.5m"
 COSIM_DELAY = "0.5m"
-SETTLED_HOLD_S = 0.1
+SETTLED_HOLD_S = 0.05
 
 # The three changes of the settle bench: the state before and after (sel_g, sel_m, tm)
 CHANGES = {
