@@ -279,6 +279,17 @@ def logic_drivers():
     return drivers
 
 
+def held_drivers():
+    """Selects and tm as constant sources at VDD.
+
+    With the fixture's own B-source drivers, Newton failed on the Marr operating point at fast_hot and the
+    pseudo-transient that followed took ten minutes; constant sources converge at once."""
+    drivers = {}
+    for name, node, parameter in zip(DRIVERS, ("sel_g_drive", "sel_m_drive", "tm_drive"), ("sel_g", "sel_m", "tm")):
+        drivers[name] = f"v{name[1:]} {node} 0 {{{parameter}*vdd}}"
+    return drivers
+
+
 def logic_lines(requests):
     first, second = requests["gauss_to_marr"], requests["marr_to_gauss"]
     edge = LOGIC_EDGE_S
@@ -291,8 +302,8 @@ def logic_lines(requests):
         "alogic  [reset_d mode_d test_d] [sel_g_d sel_m_d tm_d valid_d] golif_ctrl",
         "aoutputs [sel_g_d sel_m_d tm_d valid_d] [sel_g_logic sel_m_logic tm_logic valid] logic_outputs",
         "",
-        "* The logic's outputs reach the bridges COSIM_DELAY after its clock edge, which is the longest time",
-        "* step. d_cosim then never cuts a step short, which made ngspice step back past Icarus' time.",
+        f"* The logic's outputs reach the bridges {COSIM_DELAY}s after its clock edge, as long as the longest time",
+        "* step, so that d_cosim never cuts a step short. A cut step made ngspice step back past Icarus' time.",
         ".model logic_inputs  adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)",
         f".model golif_ctrl    d_cosim(simulation=\"ivlng\" sim_args=[\"golif_ctrl.vvp\"] delay={COSIM_DELAY})",
         f".model logic_outputs dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise={edge:g} t_fall={edge:g})",
@@ -300,7 +311,10 @@ def logic_lines(requests):
 
 
 def change_decks(header, netlist, settle_ms):
-    """The deck with the logic, and the deck of the beat held in Marr and in Gaussian mode."""
+    """The deck with the logic, and the deck of the beat held in Marr and in Gaussian mode.
+
+    The held runs need a deck of their own, because ngspice hangs when a circuit that holds d_cosim is
+    reset for a second analysis."""
     requests, end = timeline(settle_ms)
     tran = f"tran {CHANGE_STEP} {{}} 0 {CHANGE_STEP}"
     source = beat_source(end)
@@ -315,7 +329,7 @@ def change_decks(header, netlist, settle_ms):
 
     marr_end = requests["marr_to_gauss"]
     reference = deck("Golif mode_change: the same beat held in Marr and in Gaussian mode", header, netlist,
-                     (ROOT / "bench" / "filter_fixture.spice").read_text(),
+                     fixture(held_drivers()),
                      [".param sel_g=0 sel_m=1 tm=0 vdd_start={vdd}", source],
                      ["save v(vout)", tran.format(f"{marr_end:g}"), "wrdata held_marr.txt v(vout)",
                       "alterparam sel_g=1", "alterparam sel_m=0", "reset", tran.format(f"{end:g}"),
