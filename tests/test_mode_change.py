@@ -196,6 +196,13 @@ def test_logic_drivers_hold_the_fixture_until_the_handoff():
     assert "v(tm_logic)" in drivers["btm"]
 
 
+def test_held_drivers_are_constant_sources_at_vdd():
+    drivers = mode_change.held_drivers()
+    assert drivers["bselm"] == "vselm sel_m_drive 0 {sel_m*vdd}"
+    text = mode_change.fixture(drivers)
+    assert "bselg" not in text and "rselg  sel_g_drive sel_g 1k" in text
+
+
 def test_request_edges_survive_formatting():
     lines = mode_change.logic_lines({"gauss_to_marr": 0.15, "marr_to_gauss": 0.65})
     mode = next(line for line in lines if line.startswith("vmode"))
