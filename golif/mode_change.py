@@ -250,10 +250,11 @@ def compile_logic(folder, clock_hz):
 def timeline(settle_ms):
     """Times of the two mode requests and the end of the record.
 
-    Each request waits for valid_o and then AFTER_VALID_S more."""
+    Each request waits for valid_o and then AFTER_VALID_S more. The times are rounded to 1 us, because
+    the deck prints them that way and a record must not end a rounding error short of its window."""
     wait = settle_ms * 1e-3 + AFTER_VALID_S
-    requests = {"gauss_to_marr": FIRST_REQUEST_S, "marr_to_gauss": FIRST_REQUEST_S + wait}
-    return requests, requests["marr_to_gauss"] + wait
+    requests = {"gauss_to_marr": FIRST_REQUEST_S, "marr_to_gauss": round(FIRST_REQUEST_S + wait, 6)}
+    return requests, round(requests["marr_to_gauss"] + wait, 6)
 
 
 def beat_source(end, cases=post.CASES):

@@ -178,6 +178,13 @@ def test_timeline_waits_for_valid_after_each_request():
     assert end == pytest.approx(1.15)
 
 
+def test_timeline_ends_where_the_deck_does():
+    for settle_ms in (40, 400, 600):
+        requests, end = mode_change.timeline(settle_ms)
+        assert float(f"{end:g}") == end
+        assert float(f"{requests['marr_to_gauss']:.9g}") == requests["marr_to_gauss"]
+
+
 def test_beat_repeats_with_its_own_period():
     lines = mode_change.beat_source(2.5).splitlines()
     assert lines[0].startswith("vecg vin_source vcm_ref") and lines[-1] == "+ )"
