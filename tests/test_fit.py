@@ -25,9 +25,12 @@ def committed_parameters():
 # committed fit
 # ------------------------------------------------------------------------------
 def test_committed_file_is_what_its_poles_give():
+    # The base leaves the Gaussian error at slow_cold on its cap, where the cost
+    # has a kink, so another machine's rounding moves the cost by about 1e-6.
+    # The tolerance is the fit check's own.
     again = fit.report(committed_parameters())
     for key in ("l2_marr_pct", "l2_gauss_pct", "sensitivity_rss", "fc_normalised", "cost"):
-        assert again[key] == pytest.approx(COMMITTED[key], rel=1e-9)
+        assert abs(again[key] - COMMITTED[key]) <= 1e-6 * max(1.0, abs(COMMITTED[key]))
     assert again["coefficients"] == pytest.approx(COMMITTED["coefficients"], rel=1e-12)
 
 

@@ -162,6 +162,6 @@ bench/buffer_loop.spice carried no guesses, so at typ and slow_cold Newton faile
 
 In the same run the Marr swap fault reran the 10-minute ECG record at every corner. It now aims at marr_l2, which the plan names and which impulse_marr measures in under a minute (198.4% at typ with the patch).
 
-## 33 Committed fit edited by hand
+## 33 Committed fit judged to nine digits
 
-The bias ratios typed into the fit model in commit 4dbee64 changed the fit's test-mode figures and cost (7.210749 to 7.210754) while golif/coefficients.json kept the old report, so the test that rebuilds the file from its own poles failed in CI. The file is now written by `python3 -m golif.fit` from its poles again, and only the fit writes it.
+The test that rebuilds golif/coefficients.json from its own poles compared the cost to one part in 1e9, and failed in CI on commit dcab70a. The base leaves the Gaussian error at slow_cold on its 10.5% cap (10.4999998%), where the cost's penalty has a kink, so rounding differences between machines move the cost from 7.210749 to 7.210754. The file was first rewritten from its poles on one machine (commit a296198), whose message put the cause on the bias ratios of commit 4dbee64, and the same test then failed on the next machine with the figures reversed. The test now takes the fit check's own tolerance, one part in 1e6.
