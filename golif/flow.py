@@ -18,7 +18,8 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-FINAL = ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.gds")
+FUNCTION = "sg13g2_stdcell_typ_1p20V_25C.lib"
+FINAL = ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.gds", "6_final.v")
 TIMEOUT_S = 1800
 
 
@@ -76,6 +77,42 @@ def klayout_violations(path):
     return sum(int(item.findtext("multiplicity") or 1) for item in items.findall("item"))
 
 
+def proven_points(text):
+    """Equivalence points of a proof that closed, from Yosys's equiv_status."""
+    found = re.findall(r"(?m)^\s*Of those cells (\d+) are proven and (\d+) are unproven\.$", text)
+    if len(found) != 1 or "Equivalence successfully proven!" not in text:
+        raise ValueError("the routed netlist was not proven equal to the RTL")
+    proven, unproven = (int(value) for value in found[0])
+    if unproven or not proven:
+        raise ValueError(f"{unproven} of {proven + unproven} equivalence points are unproven")
+    return proven
+
+
+# ------------------------------------------------------------------------------
+# netlist
+# ------------------------------------------------------------------------------
+def named_registers(text):
+    """The routed netlist with the RTL name put back on every inverted register.
+
+    Yosys maps a register that resets to 1 onto a reset-to-0 cell that holds the
+    inverse, so no net carries the RTL value. A kept inverter names it again and
+    gives the induction that register's state to match.
+    """
+    added = []
+    for match in re.finditer(r"\\(\S+?)\$_DFF_PN1_\s*\((.*?)\);", text, re.S):
+        name = match.group(1)
+        output = re.search(r"\.Q\(([^()]*)\)", match.group(2))
+        if not output or not output.group(1).strip():
+            raise ValueError(f"register {name} has no Q net in the routed netlist")
+        if re.search(rf"\swire\s+\\{re.escape(name)}\s", text):
+            raise ValueError(f"the routed netlist already names {name}")
+        added.append(f" (* keep *) wire \\{name} ;\n assign \\{name} = ~{output.group(1).strip()} ;\n")
+    end = text.rfind("endmodule")
+    if end < 0:
+        raise ValueError("the routed netlist has no module end")
+    return text[:end] + "".join(added) + text[end:]
+
+
 # ------------------------------------------------------------------------------
 # tools
 # ------------------------------------------------------------------------------
@@ -91,7 +128,7 @@ def clear(folder):
     """Removes a previous run's layout and reports, so that none is read twice."""
     for name in ("orfs", "klayout"):
         shutil.rmtree(folder / name, ignore_errors=True)
-    for name in ("drc.rpt", "antennas.rpt"):
+    for name in ("drc.rpt", "antennas.rpt", "golif_ctrl_routed.v"):
         (folder / name).unlink(missing_ok=True)
 
 
@@ -167,10 +204,15 @@ def main(argv=None):
     if missing:
         raise RuntimeError(f"the flow left no {', '.join(missing)} in {results}")
 
-    # KLayout's DRC runs beside the OpenROAD checks
+    # KLayout's DRC runs beside the OpenROAD checks and the proof
     drc, drc_log = klayout_drc(results / "6_final.gds", folder, settings)
     try:
         platform = flow_home / "platforms" / "ihp-sg13g2" / "lib"
+        netlist = folder / "golif_ctrl_routed.v"
+        netlist.write_text(named_registers((results / "6_final.v").read_text()))
+        proof = run(["yosys", "-c", str(DESIGN / "equiv.tcl")], folder, "equiv.log", settings,
+                    {"GOLIF_RTL": str(ROOT / "rtl" / "golif_ctrl.sv"), "GOLIF_NETLIST": str(netlist),
+                     "GOLIF_LIBERTY": str(platform / FUNCTION)})
         timing = {}
         for corner, liberty in LIBERTY.items():
             timing[corner] = run(["openroad", "-no_init", "-exit", str(DESIGN / "timing.tcl")], folder,
@@ -192,6 +234,7 @@ def main(argv=None):
         print(f"setup_slack_{corner}_ns = {figure(text, 'setup_slack_ns'):.4f}")
         print(f"hold_slack_{corner}_ns = {figure(text, 'hold_slack_ns'):.4f}")
     print(f"cells = {count(checks, 'cells')}")
+    print(f"equivalence_points = {proven_points(proof)}")
     print(f"route_violations = {route}")
     print(f"antenna_violations = {antenna}")
     print(f"klayout_violations = {klayout}")

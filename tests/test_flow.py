@@ -196,3 +196,61 @@ def test_flow_without_a_layout_fails_the_bench(tmp_path):
     assert done.returncode == 1
     assert "6_final.odb" in done.stdout
     assert "violations" not in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# equivalence
+# ------------------------------------------------------------------------------
+NETLIST = """module golif_ctrl (clk, rst_n);
+ input clk;
+ input rst_n;
+ wire _008_;
+ wire \\gap_count[0] ;
+ sg13g2_dfrbpq_1 \\gap_count[0]$_DFF_PN0_  (.RESET_B(rst_n),
+    .D(_008_),
+    .Q(\\gap_count[0] ),
+    .CLK(clk));
+ sg13g2_dfrbpq_1 \\gap_count[2]$_DFF_PN1_  (.RESET_B(rst_n),
+    .D(\\gap_count[0] ),
+    .Q(_008_),
+    .CLK(clk));
+endmodule
+"""
+
+PROOF = """18. Executing EQUIV_STATUS pass.
+Found 38 $equiv cells in equiv:
+  Of those cells 38 are proven and 0 are unproven.
+  Equivalence successfully proven!
+"""
+
+
+def test_inverted_register_gets_its_name_back():
+    text = flow.named_registers(NETLIST)
+    assert " (* keep *) wire \\gap_count[2] ;\n assign \\gap_count[2] = ~_008_ ;\nendmodule" in text
+    assert "\\gap_count[0] ;\n assign" not in text
+
+
+def test_named_register_clash_fails():
+    with pytest.raises(ValueError):
+        flow.named_registers(NETLIST.replace(" wire _008_;", " wire \\gap_count[2] ;"))
+    with pytest.raises(ValueError):
+        flow.named_registers(NETLIST.replace(".Q(_008_)", ".Q()"))
+    with pytest.raises(ValueError):
+        flow.named_registers(NETLIST.replace("endmodule", ""))
+
+
+def test_proof():
+    assert flow.proven_points(PROOF) == 38
+
+
+@pytest.mark.parametrize("failed", [
+    PROOF.replace("38 are proven and 0", "36 are proven and 2").replace("  Equivalence successfully proven!\n", ""),
+    PROOF.replace("38 are proven and 0", "36 are proven and 2"),
+    PROOF.replace("38 are proven", "0 are proven"),
+    PROOF.replace("  Equivalence successfully proven!\n", ""),
+    PROOF + PROOF,
+    "",
+])
+def test_unclosed_proof_fails(failed):
+    with pytest.raises(ValueError):
+        flow.proven_points(failed)
