@@ -57,8 +57,8 @@ The plan was reviewed before design against the requirements, by working concret
      - Tester tests; tm_predict_mismatch.
    * - B2. The control logic's settle counter had no clock frequency and no settling times, so valid_o could rise while VOUT still settles from power-up.
      - Moderate
-     - Not built yet. The logic must state its clock range and the settling times after power-up, a tap change and leaving test mode, taken from slow_cold transistor runs, and size its counter for the fastest clock.
-     - logic_bench (not built yet).
+     - rtl/golif_ctrl.sv states its clock range, 16 to 40 kHz, and holds valid_o low for 400 ms at 40 kHz (1.0 s at 16 kHz) after reset, a tap change and leaving test mode. VOUT settles within 1 mV in 329.6 ms after power-up, 57.7 ms after a tap change and 70.2 ms after test mode at slow_cold (mode_settle, schematic cells, extracted bias array).
+     - logic_bench, logic_reset; the mode_change bench's valid_margin at every corner.
    * - B3. OTA gate area against the base's high-Q pole pair: large split and pair devices for matching lifted the Marr peak from 19.8 to 28.6 Hz; smaller ones match worse (estimated at 1.5 to 2% of gm a cell from the kit's mismatch coefficients, not simulated on its own), and the pole pair's peak overtakes the main lobe in some mismatch samples (fc_spread 0.098, schematic).
      - Serious
      - Devices shrunk so that the integrators' excess pole sits near 5 kHz (Marr f_c 19.88 Hz at typ). The spread row stays open.
