@@ -165,3 +165,23 @@ In the same run the Marr swap fault reran the 10-minute ECG record at every corn
 ## 33 Committed fit judged to nine digits
 
 The test that rebuilds golif/coefficients.json from its own poles compared the cost to one part in 1e9, and failed in CI on commit dcab70a. The base leaves the Gaussian error at slow_cold on its 10.5% cap (10.4999998%), where the cost's penalty has a kink, so rounding differences between machines move the cost from 7.210749 to 7.210754. The file was first rewritten from its poles on one machine (commit a296198), whose message put the cause on the bias ratios of commit 4dbee64, and the same test then failed on the next machine with the figures reversed. The test now takes the fit check's own tolerance, one part in 1e6.
+
+## 34 KLayout DRC of the routed logic on eight threads
+
+The flow bench gave the kit's run_drc.py `--mp=1`, and its log still read "KLayout will use 8 thread(s)". The script takes its thread count for every deck from `--density_thr`, which defaults to the number of CPUs. The bench now passes `--density_thr=1`, and the log reads one thread.
+
+## 35 Equivalence of the routed logic failed on nine points
+
+Yosys maps each register that resets to 1 onto a reset-to-0 cell holding the inverse, so seven state bits of the routed netlist had no RTL name and the induction could not close. The flow bench now proves equivalence on a copy of the netlist with a kept inverter that restores each name, and the proof closes on 38 of 38 points in 2 s (`make flow`).
+
+## 36 The logic in d_cosim
+
+The mode change bench was first one deck run twice, the held reference and the logic-driven run, and ngspice hung on the reset between them: both threads of d_cosim waited on each other. The held runs now have their own deck, which makes the bench a command bench. Three traps followed. The wrapper without a `timescale` gave Icarus 1 s ticks, and its outputs never moved. With a short d_cosim output delay ngspice stepped back before Icarus' time, and the line "Error: time reversal" voids a sign-off run, so the delay equals the 0.5 ms largest time step (it shifts the selects and valid_o alike, so the margin holds). XSPICE lowers trtol to 1 whenever the deck holds an A device, and `set xtrtol=7` restores the value of every other bench.
+
+## 37 Held Marr run at fast_hot in a pseudo-transient
+
+With the filter fixture's B-source select drivers, Newton and both gmin steppings failed on the Marr transient operating point at fast_hot, and the held run fell back to the pseudo-transient and took 735 s. Its figures were right but slow. Constant sources on the selects converge at once, within 0.044 mV of that state, and the corner takes 95 s (`signoff sim signoff/golif.toml mode_change --corner fast_hot`).
+
+## 38 Request times and the select gap in the mode change bench
+
+The request times were first printed with `%g`, which dropped the 20 ns edge of the PWL source ("non-increasing PWL time points"), so they are now printed to nine digits and rounded to 1 us. The first typical run read a select gap of 84.5 us for 100 us, because it interpolated across the 38 us between time points around a 20 ns edge. The gap is now taken from the time point where the bridge's ramp starts.
