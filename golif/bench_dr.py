@@ -72,9 +72,10 @@ def main():
 
     found = {}
     for mode in wavelet.MODES:
+        rest = filter_model.at_rest(mode)
         amplitude = filter_model.largest_input(mode)
-        frequency = filter_model.peak(mode)[0]
-        settle = math.ceil(filter_model.settling_time(mode) * frequency) / frequency
+        frequency = rest.peak(mode)[0]
+        settle = math.ceil(rest.settling_time(mode) * frequency) / frequency
         noise, peak, gain = transistor_noise(folder, header, netlist, mode)
         found[f"vin_max_mv_{mode}"] = 1e3 * amplitude
         found[f"frequency_hz_{mode}"] = frequency

@@ -11,22 +11,24 @@ NOISE_BAND_HZ = (0.5, 1000.0)
 
 def figures(normal, test, filter_fc):
     """The model's figures at this corner, and its f_c against the transistors'."""
-    fc = normal.centre_frequency()
+    marr, gauss = normal.at_rest("marr"), normal.at_rest("gauss")
+    fc = marr.centre_frequency()
     found = {"model_fc_hz": fc, "filter_fc_hz": filter_fc,
              "fc_error_pct": 100.0 * abs(fc - filter_fc) / filter_fc,
              "signed_fc_error_pct": 100.0 * (fc - filter_fc) / filter_fc,
-             "model_l2_marr_pct": normal.l2_error("marr", fc),
-             "model_l2_gauss_pct": normal.l2_error("gauss", fc)}
+             "model_l2_marr_pct": marr.l2_error("marr", fc),
+             "model_l2_gauss_pct": gauss.l2_error("gauss", fc),
+             "model_rest_input_mv": 1e3 * max(abs(value) for value in normal.rest_inputs("marr"))}
 
     # test mode
-    test_fc = test.centre_frequency()
+    test_fc = test.at_rest("marr").centre_frequency()
     found["model_test_fc_hz"] = test_fc
     found["model_tm_ratio"] = test_fc / fc
 
     # range and noise
-    for mode in ("marr", "gauss"):
+    for mode, rest in (("marr", marr), ("gauss", gauss)):
         amplitude = normal.largest_input(mode)
-        noise = normal.input_noise(mode, NOISE_BAND_HZ)
+        noise = rest.input_noise(mode, NOISE_BAND_HZ)
         found[f"model_vin_max_mv_{mode}"] = 1e3 * amplitude
         found[f"model_noise_uv_rms_{mode}"] = 1e6 * noise
         found[f"model_dr_db_{mode}"] = model.dynamic_range_db(amplitude, noise)

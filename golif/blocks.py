@@ -128,9 +128,9 @@ def ota_deck(header, netlist, test):
 
 
 def fitted_tanh(voltage, current, gm):
-    """V_lin and offset current of I = I_0 + gm V_lin tanh((v - v_0) / V_lin) fitted to a DC sweep.
+    """V_lin, input offset v_0 and output offset current I_0 of I = I_0 + gm V_lin tanh((v - v_0) / V_lin).
 
-    The worst misfit is returned as a share of gm V_lin."""
+    The worst misfit is returned too, as a share of gm V_lin."""
     from scipy import optimize
 
     middle = int(np.argmin(np.abs(voltage)))
@@ -142,7 +142,7 @@ def fitted_tanh(voltage, current, gm):
     found, _ = optimize.curve_fit(law, voltage, current, p0=guess, maxfev=4000)
     offset, limit, shift = (float(value) for value in found)
     residual = float(np.max(np.abs(law(voltage, *found) - current)) / abs(gm * limit))
-    return abs(limit), offset - gm * shift, residual
+    return abs(limit), shift, offset, residual
 
 
 def fitted_noise(frequency, density):
@@ -174,12 +174,13 @@ def otas(folder, header, netlist, test=False):
             raise ValueError(f"{name}: OTA {cell} has a tail, gm or output conductance that is not positive")
         if not 0.0 < phase < 45.0:
             raise ValueError(f"{name}: OTA {cell} excess phase {phase:.3g} deg at {frequency:g} Hz is out of range")
-        v_lin, offset_current, residual = fitted_tanh(voltage, currents[index], 1e-9 * gm)
+        v_lin, shift, offset_current, residual = fitted_tanh(voltage, currents[index], 1e-9 * gm)
         noise_frequency, (density,) = measure.read_columns(place / f"noise_{cell}.txt", 1)
         white, corner = fitted_noise(noise_frequency, density)
         found[cell] = {"tail_a": 1e-9 * tail, "gm_s": 1e-9 * gm, "output_s": 1e-12 * conductance,
                        "pole_hz": frequency / math.tan(math.radians(phase)), "phase_deg": phase,
-                       "v_lin_v": v_lin, "offset_v": offset_current / (1e-9 * gm), "tanh_residual": residual,
+                       "v_lin_v": v_lin, "offset_v": -shift, "offset_current_a": offset_current,
+                       "tanh_residual": residual,
                        "white_v2_hz": white, "flicker_corner_hz": corner}
     return found
 
@@ -273,10 +274,11 @@ def from_parameters(parameters):
         cells.append(model.Cell(gm=ota["gm_s"], capacitance=parameters["capacitance_f"][index],
                                 lead=parameters["lead_ohm"][index], output=ota["output_s"],
                                 pole=2.0 * math.pi * ota["pole_hz"], v_lin=ota["v_lin_v"], offset=ota["offset_v"],
-                                white=ota["white_v2_hz"], flicker_corner=ota["flicker_corner_hz"]))
+                                offset_current=ota["offset_current_a"], white=ota["white_v2_hz"], flicker_corner=ota["flicker_corner_hz"]))
     ota = found["a"]
     drive = model.Drive(gm=ota["gm_s"], output=ota["output_s"], pole=2.0 * math.pi * ota["pole_hz"],
-                        v_lin=ota["v_lin_v"], offset=ota["offset_v"], white=ota["white_v2_hz"],
+                        v_lin=ota["v_lin_v"], offset=ota["offset_v"], offset_current=ota["offset_current_a"],
+                        white=ota["white_v2_hz"],
                         flicker_corner=ota["flicker_corner_hz"])
     return model.Filter(cells, drive)
 

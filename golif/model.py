@@ -33,6 +33,7 @@ class Cell:
     pole: float = math.inf
     v_lin: float = math.inf
     offset: float = 0.0
+    offset_current: float = 0.0
     white: float = 0.0
     flicker_corner: float = 0.0
 
@@ -45,6 +46,7 @@ class Drive:
     pole: float = math.inf
     v_lin: float = math.inf
     offset: float = 0.0
+    offset_current: float = 0.0
     white: float = 0.0
     flicker_corner: float = 0.0
 
@@ -52,6 +54,11 @@ class Drive:
 def limited(v, v_lin):
     """V_lin tanh(v / V_lin), the OTA's large-signal law, with gm taken out."""
     return v if math.isinf(v_lin) else v_lin * np.tanh(v / v_lin)
+
+
+def slope(v, v_lin):
+    """d/dv of V_lin tanh(v / V_lin): the share of gm left at input v."""
+    return 1.0 if math.isinf(v_lin) else 1.0 / math.cosh(v / v_lin) ** 2
 
 
 def density(white, flicker_corner, frequency):
@@ -65,12 +72,16 @@ class Filter:
     v_j is the voltage on C_j and i_j the current of OTA j after its excess
     pole w_j. Node X_j sits above C_j by the lead's drop, X_j = v_j + R_j i_Xj,
     where the current into the branch is i_Xj = i_j + t_j i_a - g_o,j X_j and
-    t_j = +-1 at the tap of the mode. Then
+    t_j = 1 at the tap of the mode, 0 elsewhere. Then
         C_j v_j' = i_Xj
-        i_j'     = w_j (g_j V_lin,j tanh((X_(j-1) - X_7 + V_os,j) / V_lin,j) - i_j),  X_0 = 0
-        i_a'     = w_a (g_a V_lin,a tanh((u + V_os,a) / V_lin,a) - i_a)
+        i_j'     = w_j (g_j V_lin,j tanh((X_(j-1) - X_7 + V_os,j) / V_lin,j) + I_os,j - i_j),  X_0 = 0
+        i_a'     = w_a (g_a V_lin,a tanh((s u + V_os,a) / V_lin,a) + I_os,a - i_a)
         y        = X_7
-    The buffer is taken as ideal."""
+    with s = -1 in Marr mode, whose switches swap g_a's inputs, and s = 1 in
+    Gaussian mode.
+    Voltages are taken from VCM. The buffer is taken as ideal. The linear
+    analyses use each gm as given: at_rest() gives the filter whose gm are
+    those at its DC operating point."""
 
     def __init__(self, cells, drive):
         if len(cells) != ORDER:
@@ -89,12 +100,13 @@ class Filter:
         return np.minimum(self.column("pole"), FAST_POLE), min(self.drive.pole, FAST_POLE)
 
     def tap(self, mode):
+        """t, the node that g_a's current joins, and s, the sign of g_a's input."""
         if mode not in TAPS:
             raise ValueError(f"unknown mode {mode!r}")
         index, sign = TAPS[mode]
         vector = np.zeros(ORDER)
-        vector[index] = sign
-        return vector
+        vector[index] = 1.0
+        return vector, sign
 
     def with_gains(self, gains):
         """The same filter with each g_j scaled, as mismatch would."""
@@ -105,9 +117,9 @@ class Filter:
     # --------------------------------------------------------------------------
     def maps(self, mode):
         """X = M_X x and i_X = M_I x, the node voltages and branch currents from the states."""
-        tap = self.tap(mode)
+        tap, _ = self.tap(mode)
         lead = self.column("lead")
-        conductance = self.column("output") + abs(tap) * self.drive.output
+        conductance = self.column("output") + tap * self.drive.output
         divider = np.diag(1.0 / (1.0 + lead * conductance))
         currents = np.hstack([np.zeros((ORDER, ORDER)), np.eye(ORDER), tap[:, None]])
         nodes = divider @ (np.hstack([np.eye(ORDER), np.zeros((ORDER, ORDER + 1))]) + np.diag(lead) @ currents)
@@ -135,7 +147,7 @@ class Filter:
         a[ORDER:2 * ORDER, ORDER:2 * ORDER] -= np.diag(pole)
         a[-1, -1] = -drive_pole
         b = np.zeros(self.size)
-        b[-1] = drive_pole * self.drive.gm
+        b[-1] = drive_pole * self.drive.gm * self.tap(mode)[1]
         return a, b, nodes[ORDER - 1]
 
     def noise_inputs(self, mode):
@@ -222,19 +234,58 @@ class Filter:
         differences = self.differences() @ nodes
         pole, drive_pole = self.poles()
         gain, v_lin, offset = self.column("gm"), self.column("v_lin"), self.column("offset")
+        offset_current = self.column("offset_current")
         capacitance = self.column("capacitance")
         drive = self.drive
+        _, sign = self.tap(mode)
 
         def rate(state, u):
             change = np.empty_like(state)
             change[:ORDER] = (currents @ state) / capacitance
             inputs = differences @ state + offset
             law = np.array([limited(value, limit) for value, limit in zip(inputs, v_lin)])
-            change[ORDER:2 * ORDER] = pole * (gain * law - state[ORDER:2 * ORDER])
-            change[-1] = drive_pole * (drive.gm * limited(u + drive.offset, drive.v_lin) - state[-1])
+            change[ORDER:2 * ORDER] = pole * (gain * law + offset_current - state[ORDER:2 * ORDER])
+            change[-1] = drive_pole * (drive.gm * limited(sign * u + drive.offset, drive.v_lin) + drive.offset_current
+                                       - state[-1])
             return change
 
         return rate, nodes[ORDER - 1]
+
+    def operating_point(self, mode):
+        """The states at rest with no signal, held off zero by the offsets.
+
+        At rest no current flows into C_j, so X_j = v_j and each node's
+        currents balance: i_j + t_j i_a - g_o,j X_j = 0. The balance is solved
+        for the node voltages, in volts per gm."""
+        tap, _ = self.tap(mode)
+        gain, v_lin = self.column("gm"), self.column("v_lin")
+        offset, offset_current = self.column("offset"), self.column("offset_current")
+        conductance = self.column("output") + tap * self.drive.output
+        drive = self.drive.gm * limited(self.drive.offset, self.drive.v_lin) + self.drive.offset_current
+        differences = self.differences()
+
+        def currents(nodes):
+            inputs = differences @ nodes + offset
+            return gain * np.array([limited(value, limit) for value, limit in zip(inputs, v_lin)]) + offset_current
+
+        found = optimize.root(lambda nodes: (currents(nodes) + tap * drive - conductance * nodes) / gain,
+                              np.zeros(ORDER), method="hybr", options={"xtol": 1e-12})
+        if not found.success:
+            raise ValueError(f"the model finds no operating point: {found.message}")
+        return np.concatenate([found.x, currents(found.x), [drive]])
+
+    def at_rest(self, mode="marr"):
+        """The filter whose gm are those at its operating point, each OTA's input held off zero by the offsets."""
+        state = self.operating_point(mode)
+        nodes, _ = self.maps(mode)
+        inputs = self.differences() @ nodes @ state + self.column("offset")
+        cells = [replace(cell, gm=cell.gm * slope(value, cell.v_lin)) for cell, value in zip(self.cells, inputs)]
+        return Filter(cells, replace(self.drive, gm=self.drive.gm * slope(self.drive.offset, self.drive.v_lin)))
+
+    def rest_inputs(self, mode="marr"):
+        """Each integrator's DC input X_(j-1) - X_7 at the operating point (V)."""
+        nodes, _ = self.maps(mode)
+        return self.differences() @ nodes @ self.operating_point(mode)
 
     def settling_time(self, mode):
         slowest = np.min(-np.linalg.eigvals(self.state_space(mode)[0]).real)
@@ -255,7 +306,7 @@ class Filter:
         step = 1.0 / (frequency * STEPS_PER_PERIOD * substeps)
         periods = math.ceil(self.settling_time(mode) * frequency) + THD_PERIODS
         omega = 2.0 * math.pi * frequency
-        state = np.zeros(self.size)
+        state = self.operating_point(mode)
         kept = []
         for sample in range(periods * STEPS_PER_PERIOD):
             for index in range(sample * substeps, (sample + 1) * substeps):
@@ -272,12 +323,12 @@ class Filter:
 
     def thd(self, mode, amplitude, frequency=None):
         """Total harmonic distortion (%) of the output for an input sine at the mode's peak."""
-        frequency = frequency or self.peak(mode)[0]
+        frequency = frequency or self.at_rest(mode).peak(mode)[0]
         return harmonic_distortion(self.sine_output(mode, amplitude, frequency), THD_PERIODS)
 
     def largest_input(self, mode, limit_pct=1.0, low=1e-4, high=0.3):
         """Input amplitude (V peak) at the mode's peak frequency where the THD reaches limit_pct."""
-        frequency = self.peak(mode)[0]
+        frequency = self.at_rest(mode).peak(mode)[0]
         if self.thd(mode, high, frequency) < limit_pct:
             raise ValueError(f"the THD stays under {limit_pct} % up to {high} V")
         if self.thd(mode, low, frequency) > limit_pct:

@@ -131,9 +131,10 @@ def test_tanh_fit_recovers_the_limit_and_offset():
     voltage = np.linspace(-0.09, 0.09, 181)
     gm = 6.4e-9
     current = 1e-11 + gm * 0.063 * np.tanh((voltage - 0.002) / 0.063)
-    v_lin, offset_current, residual = blocks.fitted_tanh(voltage, current, gm)
+    v_lin, shift, offset_current, residual = blocks.fitted_tanh(voltage, current, gm)
     assert v_lin == pytest.approx(0.063, rel=1e-4)
-    assert offset_current / gm == pytest.approx(1e-11 / gm - 0.002, rel=1e-3)
+    assert shift == pytest.approx(0.002, rel=1e-4)
+    assert offset_current == pytest.approx(1e-11, rel=1e-3)
     assert residual < 1e-6
 
 
