@@ -53,8 +53,14 @@ layout-figure:
 crossings:
 	$(PYTHON) -m golif.crossings --out runs/crossings.md
 
-model sweeps:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+model:
+	signoff sim $(CONFIG) model --corner typ,slow_cold,fast_hot --samples 0 -j 2 --out build/model
+	$(PYTHON) -m golif.model_report corners --runs build/model
+
+sweeps:
+	signoff sim $(CONFIG) model --corner typ --at vdd=1.08,1.2,1.32 --at temp=0,27,70 --samples 0 -j 2 --out build/sweeps/grid
+	signoff sim $(CONFIG) ota_match --corner typ -j 2 --out build/sweeps/match
+	$(PYTHON) -m golif.model_report sweeps --grid build/sweeps/grid --match build/sweeps/match --out doc/figures
 
 clean:
 	rm -rf build

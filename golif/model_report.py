@@ -86,7 +86,7 @@ def grid_points(runs):
 
 
 def plot_grid(points, out, label):
-    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=100)
+    figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100)
     for vdd in sorted({point[0] for point in points}):
         row = sorted((point for point in points if point[0] == vdd), key=lambda point: point[1])
         temperature = [point[1] for point in row]
@@ -106,36 +106,36 @@ def plot_grid(points, out, label):
 
 
 def match_sigmas(runs):
-    """Each integrator's gm sigma/mean over the mismatch samples of an ota_match run."""
+    """Each integrator's gm sigma/mean and the sample count, from the ota_gm rows of an ota_match run."""
     table = Path(runs) / "spec" / "values.csv"
     if not table.is_file():
         raise ValueError(f"no {table}; run the ota_match bench first")
-    values = {index: [] for index in range(1, model.ORDER + 1)}
     with open(table, newline="") as handle:
-        for row in csv.DictReader(handle):
-            text = " ".join(str(value) for value in row.values())
-            if "sample" not in text:
-                continue
-            for index in values:
-                name = f"gm{index}_ns"
-                if row.get("figure", "").endswith(name) or name in row.values():
-                    values[index].append(float(row["value"]))
-    sigmas = []
-    for index, found in values.items():
-        if len(found) < 10:
-            raise ValueError(f"{table} holds {len(found)} mismatch samples of gm{index}_ns")
-        sigmas.append(float(np.std(found, ddof=1) / np.mean(found)))
-    return np.array(sigmas), len(values[1])
+        rows = {row["row"]: row for row in csv.DictReader(handle)}
+    sigmas, counts = [], set()
+    for index in range(1, model.ORDER + 1):
+        row = rows.get(f"ota_gm{index}_sigma")
+        if row is None:
+            raise ValueError(f"{table} holds no row ota_gm{index}_sigma")
+        count = re.search(r"sigma/mean of (\d+) samples", row["where"])
+        value = float(row["value"])
+        if not count or not (0.0 < value < 1.0):
+            raise ValueError(f"{table}: ota_gm{index}_sigma is not a sigma/mean over samples: {row}")
+        sigmas.append(value)
+        counts.add(int(count.group(1)))
+    if len(counts) != 1:
+        raise ValueError(f"{table}: the gm rows differ in their sample counts")
+    return np.array(sigmas), counts.pop()
 
 
 def plot_monte_carlo(parameters, sigmas, samples, out, label):
     nominal = blocks.from_parameters(parameters)
     generator = np.random.default_rng(MONTE_CARLO_SEED)
-    centre = nominal.centre_frequency()
+    centre = nominal.at_rest("marr").centre_frequency()
     found = []
     for _ in range(MONTE_CARLO_SAMPLES):
         gains = 1.0 + sigmas * generator.standard_normal(model.ORDER)
-        found.append(nominal.with_gains(gains).centre_frequency())
+        found.append(nominal.with_gains(gains).at_rest("marr").centre_frequency())
     found = np.array(found)
     spread = float(np.std(found, ddof=1) / np.mean(found))
     figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=100)
@@ -143,8 +143,9 @@ def plot_monte_carlo(parameters, sigmas, samples, out, label):
     axis.axvline(centre, color="black", lw=0.8)
     axis.set_xlabel("Marr f_c (Hz)")
     axis.set_ylabel("draws")
-    axis.set_title(f"{label}\n{MONTE_CARLO_SAMPLES} draws, seed {MONTE_CARLO_SEED}, gm sigma/mean from "
-                   f"{samples} ota_match samples: f_c sigma/mean {100 * spread:.2f} %", fontsize=7)
+    axis.set_title(f"{label}\n{MONTE_CARLO_SAMPLES} draws, seed {MONTE_CARLO_SEED}, each g_j drawn with the gm "
+                   f"sigma/mean of\nota_match's {samples} typical samples: f_c sigma/mean {100 * spread:.2f} %",
+                   fontsize=7)
     save(figure, out / "model_fc_monte_carlo.png")
     return spread
 
@@ -160,8 +161,9 @@ def save(figure, path):
 def show_sweeps(grid, match, out):
     points = grid_points(grid)
     revision = commit()
-    plot_grid(points, out, f"model bench at tt over VDD and temperature (signoff sim, {grid}, {revision}); "
-                           "model from block simulations, transistors from the whole filter's AC")
+    plot_grid(points, out, f"make sweeps at {revision}: model bench at tt, 1.08 to 1.32 V, 0 to 70 C ({grid})\n"
+                           "model from block simulations, transistors from the whole filter's AC "
+                           "(schematic cells, extracted bias array)")
     typical = [point for point in points if abs(point[0] - 1.2) < 1e-6 and abs(point[1] - 27.0) < 1e-6]
     if not typical:
         raise ValueError(f"{grid} holds no point at 1.2 V and 27 C for the Monte Carlo draw")
@@ -169,7 +171,7 @@ def show_sweeps(grid, match, out):
     sigmas, samples = match_sigmas(match)
     print("gm sigma/mean " + " ".join(f"{100 * value:.3f}%" for value in sigmas))
     spread = plot_monte_carlo(parameters, sigmas, samples, out,
-                              f"model f_c Monte Carlo at tt 1.2 V 27 C ({grid}, {match}, {revision})")
+                              f"make sweeps at {revision}: model f_c at tt, 1.2 V, 27 C")
     print(f"model f_c sigma/mean {100 * spread:.3f} %")
     for vdd, temperature, found, _ in points:
         print(f"{vdd:g} V {temperature:g} C: model {found['model_fc_hz']:.4g} Hz, transistors "

@@ -195,3 +195,23 @@ def test_report_fails_on_a_missing_corner(tmp_path):
     write_log(tmp_path, "typ", {name: 1.0 for name in model_report.FIGURES})
     with pytest.raises(ValueError):
         model_report.corner_rows(tmp_path)
+
+
+def test_match_sigmas_read_every_cell(tmp_path):
+    place = tmp_path / "spec"
+    place.mkdir()
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f'ota_gm{index}_sigma,"typ, sigma/mean of 30 samples",0.004,,schematic' for index in range(1, 8)]
+    (place / "values.csv").write_text("\n".join(lines) + "\n")
+    sigmas, count = model_report.match_sigmas(tmp_path)
+    assert count == 30 and np.allclose(sigmas, 0.004)
+
+
+def test_match_sigmas_fail_on_a_missing_cell(tmp_path):
+    place = tmp_path / "spec"
+    place.mkdir()
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f'ota_gm{index}_sigma,"typ, sigma/mean of 30 samples",0.004,,schematic' for index in range(1, 7)]
+    (place / "values.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="ota_gm7_sigma"):
+        model_report.match_sigmas(tmp_path)

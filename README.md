@@ -104,7 +104,8 @@ The tests run with `make test`. The other commands are listed in the following t
 | `make caps` | The capacitor arrays and lead resistors of netlist/golif_filter.spice from the fit and GM_NS |
 | `make layout` | The bias mirror array's GDS in build/layout; `make layout-figure` also writes doc/figures/golif_bias.png |
 | `make crossings` | Each block's shortest bench at the crossing corners, into runs/crossings.md |
-| `make model`, `make sweeps` | Not built yet |
+| `make model` | The model bench at typ, slow_cold and fast_hot, and a table of the model's figures at each: f_c against the transistors, Marr and Gaussian L2 error, test-mode ratio, 1% THD input, noise and dynamic range |
+| `make sweeps` | The model bench over 1.08 to 1.32 V and 0 to 70 C at tt, and ota_match's 30 typical samples, into doc/figures/model_sweep.png and doc/figures/model_fc_monte_carlo.png |
 
 The tester reads VOUT in Marr mode with TM = 1 after a 10 mV step on VIN, as a CSV of time (s) and VOUT (V) with one header line and any '#' lines above it. It is specified for a capture sampled at 20 kHz or faster for 20 ms after the step, with up to 200 uV rms of noise, 12-bit quantisation over 1.2 V and up to 1 mV of baseline drift. A fit of the nominal Marr step response locates the response, removes the baseline and rejects an inverted, truncated or Gaussian-mode trace. On a quiet capture the test-mode centre frequency is the spectral peak of the derivative, and on a noisy one the fitted time scale stands. At the capture limits the fit's sigma is 0.35 to 0.47% (the bound for any estimator when the step time is unknown), so the rms error of the prediction is 0.41% and about one capture in six reads more than 0.5% off (`python3 -m golif.tester_cases --spread`, 120 synthetic captures that are not committed). On the typical transistor trace the fitted time scale reads 3.2% above the spectral peak (320.64 against 310.64 Hz, tm_predict bench, typ, schematic cells with the extracted bias array), and a noisy capture of a real part carries that difference. The tester exits 0 for a pass, 1 for a readable part outside 17.71 to 22.08 Hz, and 2 for a trace it can't read, each with its reason.
 
