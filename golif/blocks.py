@@ -94,7 +94,7 @@ def ota_deck(header, netlist, test):
              f".param tm={1 if test else 0}", OTA_FIXTURE, guesses()]
     for cell in CELLS:
         lines += ota_cell_lines(cell)
-    body = [f"save {' '.join(f'i(vo{cell}) i(vs{cell}) v(s{cell})' for cell in CELLS)}", "op"]
+    body = [f"save i(vinput) {' '.join(f'i(vo{cell}) i(vs{cell}) v(s{cell})' for cell in CELLS)}", "op"]
 
     # tail currents
     for cell in CELLS:
@@ -109,6 +109,10 @@ def ota_deck(header, netlist, test):
     body += ["ac lin 1 1 1"]
     for cell in CELLS:
         body += [f"let gm_{cell} = real(i(vo{cell}))*1e9", f'echo "gm_{cell}_ns = $&gm_{cell}"']
+
+    # Gate leakage through the input pair joins the two inputs. It is read
+    # from the real part of the current that vinput drives into all eight OTAs.
+    body += [f"let link = -real(i(vinput))/{len(CELLS)}*1e12", 'echo "link_ps = $&link"']
     body += [f"ac lin 1 {frequency} {frequency}"]
     for cell in CELLS:
         body += [f"let phase_{cell} = -cph(i(vo{cell}))*180/pi", f'echo "phase_{cell}_deg = $&phase_{cell}"']
@@ -160,9 +164,11 @@ def otas(folder, header, netlist, test=False):
     name = "ota_test" if test else "ota"
     spice.run(ota_deck(header, netlist, test), folder / name, name, own_init=False)
     place = folder / name
-    printed = measure.printed_figures(place / f"{name}.log", r"(?:tail|phase|gm|output)_\w+")
+    printed = measure.printed_figures(place / f"{name}.log", r"(?:tail|phase|gm|output|link)\w*")
     voltage, currents = measure.read_columns(place / "large.txt", len(CELLS))
     frequency = TEST_HZ if test else NORMAL_HZ
+    if "link_ps" not in printed or not printed["link_ps"] >= 0:
+        raise ValueError(f"{name}: the run printed no input link, or a negative one")
     found = {}
     for index, cell in enumerate(CELLS):
         keys = (f"tail_{cell}_na", f"gm_{cell}_ns", f"phase_{cell}_deg", f"output_{cell}_ps")
@@ -178,6 +184,7 @@ def otas(folder, header, netlist, test=False):
         noise_frequency, (density,) = measure.read_columns(place / f"noise_{cell}.txt", 1)
         white, corner = fitted_noise(noise_frequency, density)
         found[cell] = {"tail_a": 1e-9 * tail, "gm_s": 1e-9 * gm, "output_s": 1e-12 * conductance,
+                       "link_s": 1e-12 * printed["link_ps"],
                        "pole_hz": frequency / math.tan(math.radians(phase)), "phase_deg": phase,
                        "v_lin_v": v_lin, "offset_v": -shift, "offset_current_a": offset_current,
                        "tanh_residual": residual,
@@ -272,7 +279,7 @@ def from_parameters(parameters):
     for index in range(model.ORDER):
         ota = found[str(index + 1)]
         cells.append(model.Cell(gm=ota["gm_s"], capacitance=parameters["capacitance_f"][index],
-                                lead=parameters["lead_ohm"][index], output=ota["output_s"],
+                                lead=parameters["lead_ohm"][index], output=ota["output_s"], link=ota["link_s"],
                                 pole=2.0 * math.pi * ota["pole_hz"], v_lin=ota["v_lin_v"], offset=ota["offset_v"],
                                 offset_current=ota["offset_current_a"], white=ota["white_v2_hz"], flicker_corner=ota["flicker_corner_hz"]))
     ota = found["a"]

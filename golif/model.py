@@ -30,6 +30,7 @@ class Cell:
     capacitance: float
     lead: float = 0.0
     output: float = 0.0
+    link: float = 0.0
     pole: float = math.inf
     v_lin: float = math.inf
     offset: float = 0.0
@@ -71,8 +72,10 @@ class Filter:
 
     v_j is the voltage on C_j and i_j the current of OTA j after its excess
     pole w_j. Node X_j sits above C_j by the lead's drop, X_j = v_j + R_j i_Xj,
-    where the current into the branch is i_Xj = i_j + t_j i_a - g_o,j X_j and
-    t_j = 1 at the tap of the mode, 0 elsewhere. Then
+    where the current into the branch is i_Xj = i_j + t_j i_a - (G X)_j and
+    t_j = 1 at the tap of the mode, 0 elsewhere. G holds each OTA's output
+    conductance g_o,j on its own node and its input link g_l,j, the gate
+    leakage that joins its two inputs X_(j-1) and X_7. Then
         C_j v_j' = i_Xj
         i_j'     = w_j (g_j V_lin,j tanh((X_(j-1) - X_7 + V_os,j) / V_lin,j) + I_os,j - i_j),  X_0 = 0
         i_a'     = w_a (g_a V_lin,a tanh((s u + V_os,a) / V_lin,a) + I_os,a - i_a)
@@ -115,15 +118,28 @@ class Filter:
     # --------------------------------------------------------------------------
     # node and current maps
     # --------------------------------------------------------------------------
+    def conductances(self, mode):
+        """G, the conductance matrix of the nodes X_1..X_7 to VCM and to one another."""
+        tap, _ = self.tap(mode)
+        matrix = np.diag(self.column("output") + tap * self.drive.output)
+        last = ORDER - 1
+        for index, link in enumerate(self.column("link")):
+            matrix[last, last] += link
+            if index > 0:
+                matrix[index - 1, index - 1] += link
+                matrix[index - 1, last] -= link
+                matrix[last, index - 1] -= link
+        return matrix
+
     def maps(self, mode):
         """X = M_X x and i_X = M_I x, the node voltages and branch currents from the states."""
         tap, _ = self.tap(mode)
-        lead = self.column("lead")
-        conductance = self.column("output") + tap * self.drive.output
-        divider = np.diag(1.0 / (1.0 + lead * conductance))
+        lead = np.diag(self.column("lead"))
+        conductance = self.conductances(mode)
         currents = np.hstack([np.zeros((ORDER, ORDER)), np.eye(ORDER), tap[:, None]])
-        nodes = divider @ (np.hstack([np.eye(ORDER), np.zeros((ORDER, ORDER + 1))]) + np.diag(lead) @ currents)
-        return nodes, currents - np.diag(conductance) @ nodes
+        states = np.hstack([np.eye(ORDER), np.zeros((ORDER, ORDER + 1))])
+        nodes = np.linalg.solve(np.eye(ORDER) + lead @ conductance, states + lead @ currents)
+        return nodes, currents - conductance @ nodes
 
     @staticmethod
     def differences():
@@ -255,12 +271,12 @@ class Filter:
         """The states at rest with no signal, held off zero by the offsets.
 
         At rest no current flows into C_j, so X_j = v_j and each node's
-        currents balance: i_j + t_j i_a - g_o,j X_j = 0. The balance is solved
+        currents balance: i_j + t_j i_a - (G X)_j = 0. The balance is solved
         for the node voltages, in volts per gm."""
         tap, _ = self.tap(mode)
         gain, v_lin = self.column("gm"), self.column("v_lin")
         offset, offset_current = self.column("offset"), self.column("offset_current")
-        conductance = self.column("output") + tap * self.drive.output
+        conductance = self.conductances(mode)
         drive = self.drive.gm * limited(self.drive.offset, self.drive.v_lin) + self.drive.offset_current
         differences = self.differences()
 
@@ -268,7 +284,7 @@ class Filter:
             inputs = differences @ nodes + offset
             return gain * np.array([limited(value, limit) for value, limit in zip(inputs, v_lin)]) + offset_current
 
-        found = optimize.root(lambda nodes: (currents(nodes) + tap * drive - conductance * nodes) / gain,
+        found = optimize.root(lambda nodes: (currents(nodes) + tap * drive - conductance @ nodes) / gain,
                               np.zeros(ORDER), method="hybr", options={"xtol": 1e-12})
         if not found.success:
             raise ValueError(f"the model finds no operating point: {found.message}")

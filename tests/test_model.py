@@ -215,3 +215,16 @@ def test_match_sigmas_fail_on_a_missing_cell(tmp_path):
     (place / "values.csv").write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="ota_gm7_sigma"):
         model_report.match_sigmas(tmp_path)
+
+
+def test_input_link_joins_the_integrators_inputs():
+    base = plain_filter()
+    cells = list(base.cells)
+    cells[2] = model.Cell(**{**vars(cells[2]), "link": 1e-11})
+    cells[0] = model.Cell(**{**vars(cells[0]), "link": 2e-11})
+    matrix = model.Filter(cells, base.drive).conductances("marr")
+    expected = np.zeros((7, 7))
+    expected[1, 1] = expected[6, 6] = 1e-11
+    expected[1, 6] = expected[6, 1] = -1e-11
+    expected[6, 6] += 2e-11
+    assert np.allclose(matrix, expected, rtol=0, atol=1e-20)
