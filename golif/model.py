@@ -13,6 +13,7 @@ ORDER = 7
 TAPS = {"gauss": (1, 1.0), "marr": (2, -1.0)}
 IMPULSE_WINDOW_S = 1.0
 IMPULSE_POINTS = 4000
+TYPICAL_FC_HZ = 19.8
 STEPS_PER_PERIOD = 256
 THD_PERIODS = 4
 THD_HARMONICS = 9
@@ -222,7 +223,7 @@ class Filter:
     def l2_error(self, mode, fc_hz=None):
         """Normalised L2 error (%) of the impulse response against the wavelet scaled to the Marr f_c."""
         fc_hz = fc_hz or self.centre_frequency()
-        time = np.linspace(0.0, IMPULSE_WINDOW_S * 19.8 / fc_hz, IMPULSE_POINTS)
+        time = np.linspace(0.0, IMPULSE_WINDOW_S * TYPICAL_FC_HZ / fc_hz, IMPULSE_POINTS)
         return wavelet.l2_error(time, self.impulse(mode, time), mode, fc_hz)[0]
 
     # --------------------------------------------------------------------------
@@ -231,7 +232,7 @@ class Filter:
     def output_noise(self, mode, frequency):
         """Output noise density (V^2/Hz) from every OTA's input-referred white and flicker noise."""
         gains = np.abs(self.transfer(mode, frequency, self.noise_inputs(mode))) ** 2
-        sources = [cell for cell in self.cells] + [self.drive]
+        sources = list(self.cells) + [self.drive]
         spectra = np.column_stack([density(source.white, source.flicker_corner, frequency) for source in sources])
         return np.sum(gains * spectra, axis=1)
 
