@@ -23,7 +23,7 @@ CORNERS = ("typ", "slow_cold", "fast_hot")
 FIGURES = ("model_fc_hz", "filter_fc_hz", "signed_fc_error_pct", "model_l2_marr_pct", "model_l2_gauss_pct",
            "model_tm_ratio", "model_vin_max_mv_marr", "model_vin_max_mv_gauss", "model_noise_uv_rms_marr",
            "model_noise_uv_rms_gauss", "model_dr_db")
-HEADINGS = ("corner", "f_c model", "f_c transistors", "error %", "Marr L2 %", "Gauss L2 %", "TM ratio",
+HEADINGS = ("corner", "f_c model", "f_c transistors", "signed error %", "Marr L2 %", "Gauss L2 %", "TM ratio",
             "1% THD Marr mV", "1% THD Gauss mV", "noise Marr uV", "noise Gauss uV", "DR dB")
 MONTE_CARLO_SEED = 7
 MONTE_CARLO_SAMPLES = 2000
