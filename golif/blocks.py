@@ -88,7 +88,7 @@ def ota_cell_lines(cell):
 
 def ota_deck(header, netlist, test):
     frequency = TEST_HZ if test else NORMAL_HZ
-    cells = ", ".join(f"i(vo{cell})" for cell in CELLS)
+    outputs = " ".join(f"i(vo{cell})" for cell in CELLS)
     lines = ["Golif model: OTAs on the bias array", f".include {header}", f".include {netlist}",
              without_includes((ROOT / "netlist" / "golif_buf.spice").read_text()),
              f".param tm={1 if test else 0}", OTA_FIXTURE, guesses()]
@@ -101,7 +101,7 @@ def ota_deck(header, netlist, test):
         body += [f"let tail_{cell} = i(vs{cell})*1e9", f'echo "tail_{cell}_na = $&tail_{cell}"']
 
     # large-signal curves
-    body += [f"dc vinput -{SWEEP_MV}m {SWEEP_MV}m 1m", f"wrdata large.txt {cells.replace(',', '')}"]
+    body += [f"dc vinput -{SWEEP_MV}m {SWEEP_MV}m 1m", f"wrdata large.txt {outputs}"]
 
     # small-signal gm and excess phase
     # The DC sweep's steps are near the simulator's current tolerance at
@@ -196,7 +196,9 @@ def otas(folder, header, netlist, test=False):
 # capacitor arrays with their lead resistors
 # ------------------------------------------------------------------------------
 def array_lines(text=None):
-    """The generated capacitor block of the filter, each lead's X_j end on its own driven node."""
+    """The generated capacitor block of the filter, each lead's X_j end on its own driven node.
+
+    The filter's estimated wire loads on X_j (30 to 60 fF) are left out."""
     text = text if text is not None else FILTER.read_text()
     if text.count(caps.BEGIN) != 1 or text.count(caps.END) != 1:
         raise ValueError("the filter netlist must hold exactly one capacitor block")
@@ -221,14 +223,17 @@ def arrays_deck(header):
     for cell in range(1, model.ORDER + 1):
         lines.append(f"vc{cell} n{cell} 0 dc 0 ac 1")
     lines += array_lines()
-    body = []
-    for frequency, figure, value in ((LEAD_HZ[0], "c", "-1/(2*pi*{f}*imag(-1/i(vc{cell})))*1e12"),
-                                     (LEAD_HZ[1], "r", "real(-1/i(vc{cell}))*1e-3")):
-        body.append(f"ac lin 1 {frequency:g} {frequency:g}")
-        for cell in range(1, model.ORDER + 1):
-            unit = "pf" if figure == "c" else "kohm"
-            body += [f"let {figure}{cell} = {value.format(f=f'{frequency:g}', cell=cell)}",
-                     f'echo "{figure}{cell}_{unit} = ${figure}{cell}"'.replace("$", "$&")]
+    low, high = LEAD_HZ
+
+    # capacitance from the reactance at low frequency
+    body = [f"ac lin 1 {low:g} {low:g}"]
+    for cell in range(1, model.ORDER + 1):
+        body += [f"let c{cell} = -1/(2*pi*{low:g}*imag(-1/i(vc{cell})))*1e12", f'echo "c{cell}_pf = $&c{cell}"']
+
+    # lead resistance from the real part of the impedance at its zero
+    body += [f"ac lin 1 {high:g} {high:g}"]
+    for cell in range(1, model.ORDER + 1):
+        body += [f"let r{cell} = real(-1/i(vc{cell}))*1e-3", f'echo "r{cell}_kohm = $&r{cell}"']
     return "\n".join(lines + control(body)) + "\n"
 
 
