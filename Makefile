@@ -10,7 +10,7 @@ FC_HZ  ?= 19.8
 export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS      := 1
 
-.PHONY: setup build gmid cases caps fit typ tester test signoff layout layout-figure logic flow model sweeps crossings settle clean
+.PHONY: setup build gmid cases caps fit typ tester test signoff layout layout-figure logic flow model sweeps crossings settle datasheet clean
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -62,8 +62,21 @@ crossings:
 settle: layout
 	$(PYTHON) -m golif.settling --out runs/settling.md
 
-model sweeps:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# signoff sim exits 1 when a row is missed (ota_match's gm2 and gm7 rows are),
+# so its status is ignored here; the report fails on any figure that a run
+# did not print.
+model: layout
+	-signoff sim $(CONFIG) model --corner typ,slow_cold,fast_hot --samples 0 -j 2 --out build/model
+	$(PYTHON) -m golif.model_report corners --runs build/model
+
+sweeps: layout
+	-signoff sim $(CONFIG) model --corner typ --at vdd=1.08,1.2,1.32 --at temp=0,27,70 --samples 0 -j 2 --out build/sweeps/grid
+	-signoff sim $(CONFIG) ota_match --corner typ -j 2 --out build/sweeps/match
+	$(PYTHON) -m golif.model_report sweeps --grid build/sweeps/grid --match build/sweeps/match --out doc/figures
+
+# RUNS is the spec folder of a whole signoff run, LABEL names that run on each curve
+datasheet:
+	$(PYTHON) -m golif.datasheet --runs $(or $(RUNS),build/signoff/golif/spec) --label "$(or $(LABEL),signoff run in this checkout)"
 
 clean:
 	rm -rf build
