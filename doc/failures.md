@@ -185,3 +185,15 @@ With the filter fixture's B-source select drivers, Newton and both gmin stepping
 ## 38 Request times and the select gap in the mode change bench
 
 The request times were first printed with `%g`, which dropped the 20 ns edge of the PWL source ("non-increasing PWL time points"), so they are now printed to nine digits and rounded to 1 us. The first typical run read a select gap of 84.5 us for 100 us, because it interpolated across the 38 us between time points around a 20 ns edge. The gap is now taken from the time point where the bridge's ramp starts.
+
+## 39 Marr centre frequency at tt and 70 C
+
+The model sweep over supply and temperature at tt (make sweeps, the model bench at each point against the whole filter's Marr AC) found the centre frequency at 12.95, 13.63 and 14.59 Hz at 70 C and 1.08, 1.2 and 1.32 V, with a Marr error of 34 to 45%, against 19.3 to 19.7 Hz at 27 C and 20.6 Hz at 0 C. The model, which reproduces these within 0.5%, puts it on the OTAs' output offset currents, -13 pA at 27 C and -64 pA at 70 C at tt (a tanh fitted to each OTA's DC sweep at the corner). The Marr switches swap g_a's inputs but not its output, so g_a's offset current joins integrator 3's at X3, and integrator 3's input sits 22 to 24 mV off the centre of its tanh and loses about 10% of its gm, which the base's sensitivities turn into a 30% lower f_c. This is the mechanism of entry 28 at a nominal supply. The locked corners don't show it: fast_hot reads 18.86 Hz (ac_marr). It is not fixed.
+
+## 40 First state-space model
+
+The first model gave each OTA an input offset only and put g_a's sign on its output. It read 18.0 Hz at tt 1.2 V 70 C where the transistors read 13.6 Hz, and its 1% THD input of 27.7 mV gave 2.0% and 3.1% THD on transistors. The model now carries each OTA's output offset current, solves the DC operating point and takes each gm at rest there, with the sign on g_a's input. Its f_c then holds the transistors' within 0.66% at the three corners and 0.43% over the tt grid (model bench, make sweeps). Two measurement traps followed: gm from the DC sweep scattered 6.30 to 6.41 nS across identical cells, because 1 mV steps sit near the 1 pA current tolerance, so gm and the output conductance come from AC; and a 1e9 current-to-voltage source for .noise stopped Newton on IPTAT, where a gain of 1 converges.
+
+## 41 Dynamic range
+
+The dynamic_range bench reads 22.7 dB at typ, 35.6 dB at slow_cold and 16.1 dB at fast_hot against the stretch row's 40 dB. The transistors' input-referred noise from .noise over 0.5 Hz to 1 kHz is 208 uV rms in Marr mode and 432 uV in Gaussian mode at typ, against the plan's 78 uV, with 92% of it between 10 and 40 Hz. The 1% THD input is 8.7 mV in Marr mode at typ, below the plan's 11 mV, because the offset currents of entry 39 hold the integrators' inputs off the centre of their tanh and bring second harmonics. The model's 1% THD point gives 0.96% (Marr) and 1.35% (Gaussian) THD on transistors at typ. No fix was tried.
