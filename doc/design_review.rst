@@ -109,7 +109,7 @@ The landed first circuit was reviewed as at a design review, and findings 11 to 
 Faults found while building
 ---------------------------
 
-The following faults were found while closing the corners, after the review above. Each row is built like the rows above.
+The following faults were found while closing the corners and while building the model, the logic and their benches, after the review above. Each row is built like the rows above.
 
 .. list-table::
    :header-rows: 1
@@ -131,4 +131,19 @@ The following faults were found while closing the corners, after the review abov
      - Serious
      - Not fixed. The offsets are likely those of the triode splits of row 18, not checked.
      - runs/crossings.md (ac_marr).
-
+   * - 21. At tt and 70 C the Marr f_c falls to 12.95 to 14.59 Hz over 1.08 to 1.32 V, with a Marr error of 34 to 45%. The OTAs' output offset currents (-64 pA at tt 70 C) reach X3 from both integrator 3 and g_a in Marr mode, and hold integrator 3's input 22 to 24 mV off the centre of its tanh (entry 39). The locked corners pass, because fast_hot reads 18.86 Hz.
+     - Critical
+     - Not fixed. Row 20 is the same mechanism at ff 1.08 V 70 C.
+     - make sweeps (model bench over 1.08 to 1.32 V and 0 to 70 C at tt, model against the whole filter); pending row fc_over_temperature.
+   * - 22. The plan's noise budget of 78 uV rms at the input, and its input range of 11 mV peak, are not what the transistors give: 208 uV (Marr) and 432 uV (Gaussian) of noise and a 1% THD input of 8.7 mV at typ, so the dynamic range is 22.7 dB against 40 (entry 41).
+     - Moderate
+     - Not fixed. The stretch row stays missed with its figure.
+     - dynamic_range at every corner.
+   * - 23. The buffer loop bench carried no operating-point guesses, so each of its four AC sweeps repeated a 2 s pseudo-transient and the bench took 16 minutes at typ and slow_cold, longer than any other in CI (entry 32).
+     - Moderate
+     - Guesses from the filter fixture; Newton converges at every corner and the bench takes 3.8 s at typ.
+     - buffer_loop at every corner, CI's run time.
+   * - 24. A mode change under the logic needs the held reference of the same beat, and a deck that holds d_cosim hangs when ngspice resets it for a second run (entry 36).
+     - Moderate
+     - The mode change bench is a command bench with a second deck for the held runs.
+     - mode_change's valid_margin at every corner.
