@@ -2,6 +2,8 @@
 # datasheet.py: datasheet curves from a whole sign-off run
 # ------------------------------------------------------------------------------
 import argparse
+import json
+import math
 import sys
 from pathlib import Path
 
@@ -11,9 +13,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from golif import measure, post, wavelet  # noqa: E402
+from scipy import signal  # noqa: E402
+
+from golif import ecg, measure, post, wavelet  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
+COEFFICIENTS = Path(__file__).with_name("coefficients.json")
+TARGET_FC_HZ = 19.8
 TITLES = {"marr": "Marr mode", "gauss": "Gaussian mode"}
 SOURCE = "schematic cells, extracted bias array"
 
@@ -143,6 +149,34 @@ def ecg_beat(runs, out, label):
     save(figure, out, "ecg_beat.png")
 
 
+# ------------------------------------------------------------------------------
+# wide QRS
+# ------------------------------------------------------------------------------
+def beat_with_wide_qrs(time, widening):
+    """The synthetic beat at 1.0 s with its Q, R and S waves widened and spread apart."""
+    total = np.zeros_like(time)
+    scale = ecg.BEAT["interval_s"] / (2.0 * math.pi)
+    for name, (angle, _, width) in ecg.WAVES.items():
+        stretch = widening if name in "QRS" else 1.0
+        centre = 1.0 + angle * scale * stretch
+        total += ecg.heights()[name] * np.exp(-((time - centre) / (width * scale * stretch)) ** 2 / 2.0)
+    return total
+
+
+def wide_qrs_ratio(widening, fc_hz=TARGET_FC_HZ):
+    """Marr peak-to-peak response to the widened beat over the normal beat's, fitted transfer function."""
+    fit = json.loads(COEFFICIENTS.read_text())
+    unit = fit["fc_ideal_normalised"] / fc_hz
+    coefficients = np.asarray(fit["coefficients"]) * unit ** np.arange(len(fit["coefficients"]))
+    system = signal.lti(wavelet.numerator("marr", coefficients), wavelet.denominator(coefficients))
+    time = np.arange(0.0, 2.0, 1e-4)
+    swings = []
+    for stretch in (1.0, widening):
+        _, response, _ = signal.lsim(system, beat_with_wide_qrs(time, stretch), time)
+        swings.append(response.max() - response.min())
+    return swings[1] / swings[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet curves from the run folders of signoff run signoff/golif.toml")
     parser.add_argument("--runs", default="build/signoff/golif/spec")
@@ -156,6 +190,11 @@ def main(argv=None):
     except ValueError as error:
         print(f"error: {error}")
         return 1
+
+    # A premature ventricular beat: QRS of 120 ms against a normal 90 ms
+    widening = 120.0 / 90.0
+    print(f"QRS widened {widening:.3f} times: Marr peak-to-peak {100 * wide_qrs_ratio(widening):.1f}% of the "
+          f"normal beat's (fitted transfer function at {TARGET_FC_HZ} Hz)")
     return 0
 
 

@@ -18,3 +18,8 @@ def test_one_mismatch_sample_is_not_a_histogram(tmp_path):
         assert "fewer than two" in str(error)
     else:
         raise AssertionError("a single sample gave a histogram")
+
+
+def test_wider_qrs_gives_less_marr_response():
+    assert datasheet.wide_qrs_ratio(1.0) == 1.0
+    assert 0.5 < datasheet.wide_qrs_ratio(4.0 / 3.0) < datasheet.wide_qrs_ratio(1.1) < 1.0
