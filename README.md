@@ -58,7 +58,7 @@ The figure below comes from `make typ` (impulse_marr and impulse_gauss at typ, s
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in netlist/, sized from gm/ID tables of the kit's devices (`make gmid`). The blocks are listed in the following table.
+Each analog block is one hand-written SPICE subcircuit in netlist/, sized from gm/ID tables of the kit's devices (`make gmid`), and the control logic is synthesisable SystemVerilog in rtl/. The blocks are listed in the following table.
 
 | Block | File | Ports |
 |---|---|---|
@@ -67,6 +67,7 @@ Each block is one hand-written SPICE subcircuit in netlist/, sized from gm/ID ta
 | Numerator switch array | golif_numsw.spice | VDD VSS VIN VCM SEL_G SEL_M GA_P GA_N GA_OUT TAP_G TAP_M |
 | Output buffer | golif_buf.spice | VDD VSS IN OUT TAIL |
 | Filter | golif_filter.spice | VDD VSS VIN VCM IPTAT SEL_G SEL_M TM VOUT |
+| Control logic | rtl/golif_ctrl.sv | clk rst_n mode_i test_i sel_g_o sel_m_o tm_o valid_o |
 
 The integrating capacitors are arrays of 70 um cap_cmim units with at most one partial unit each (`make caps`), because the kit's rule MIM.g allows 5625 um2 a device. They hold 560.9 pF in 0.3734 mm2 of MIM (0.3951 mm2 with the bias and buffer capacitors, `make caps`), which exceeds the kit's recommended 0.175 mm2 a chip (MIM.gR) because the specification's 2 nA tail floor sets their size. Each array hangs from its integrator's node through an rppd lead resistor that puts a zero at 3.45 kHz, so that the test-mode filter keeps the damping of the normal-mode one (design failures, entry 26).
 
@@ -104,6 +105,9 @@ The tests run with `make test`. The other commands are listed in the following t
 | `make caps` | The capacitor arrays and lead resistors of netlist/golif_filter.spice from the fit and GM_NS |
 | `make layout` | The bias mirror array's GDS in build/layout; `make layout-figure` also writes doc/figures/golif_bias.png |
 | `make crossings` | Each block's shortest bench at the crossing corners, into runs/crossings.md |
+| `make logic` | The control logic's Icarus testbench against its reference model, in build/logic |
+| `make flow` | The control logic through OpenROAD-flow-scripts on ihp-sg13g2, with its timing at the slow and fast corners, equivalence and DRC, in build/flow |
+| `make datasheet` | The datasheet's curves in doc/figures from a whole sign-off run (RUNS, the run's spec folder, and LABEL, its name) |
 | `make settle` | VOUT settling after power-up, tap changes and test-mode exit at the three locked corners, into runs/settling.md |
 | `make model` | The model bench at typ, slow_cold and fast_hot, and a table of the model's figures at each: f_c against the transistors, Marr and Gaussian L2 error, test-mode ratio, 1% THD input, noise and dynamic range |
 | `make sweeps` | The model bench over 1.08 to 1.32 V and 0 to 70 C at tt, and ota_match's 30 typical samples, into doc/figures/model_sweep.png and doc/figures/model_fc_monte_carlo.png |
