@@ -34,7 +34,7 @@ The plan was reviewed before design against the requirements, by working concret
    * - 6. Input range over-stated: 1% HD3 of a tanh needs V_id of 23.3 mV at 27 C, less at 0 C.
      - Moderate
      - Range budgeted at 11 mV peak at slow_cold from the model's THD; the ECG benches use a 5 mV R wave.
-     - ecg_record, ecg_beat; dynamic_range (model, not built yet).
+     - ecg_record, ecg_beat; dynamic_range at every corner (1% THD input 8.7 mV at typ, 4.7 mV at fast_hot, model checked on transistors).
    * - 7. A tester window of 20 Hz plus or minus 11% passes parts near 23 Hz and fails good parts at the capacitor corners; a non-zero exit would cost the bench its figure.
      - Moderate
      - PASS from 17.71 to 22.08 Hz. Exit 0 pass, 1 readable part outside the window, 2 unreadable trace. The bench calls the tester's measurement directly and prints error_pct whenever the trace is readable.
@@ -87,7 +87,7 @@ The landed first circuit was reviewed as at a design review, and findings 11 to 
      - tm_predict at every corner, tm_predict_mismatch; the ota bench prints gm_per_i_ratio_split_a, gm_per_i_ratio_turn_b and gm_per_i_ratio_split_b.
    * - 13. Integrating capacitors can't be drawn: each was one cap_cmim of 118 to 400 um a side against the kit's 5625 um2 a device (MIM.g).
      - Serious
-     - Each capacitor is an array of 70 um units with at most one partial unit, written by make caps. The total MIM is above the kit's recommended 0.175 mm2 a chip (MIM.gR), because the 2 nA tail floor sets the capacitors; the README states it, and the datasheet is not built yet.
+     - Each capacitor is an array of 70 um units with at most one partial unit, written by make caps. The total MIM is above the kit's recommended 0.175 mm2 a chip (MIM.gR), because the 2 nA tail floor sets the capacitors; the README and the datasheet (section 8) state it.
      - tests/test_caps.py, which checks every MIM device in netlist/.
    * - 14. Marr error at fast_hot has another cause than low DC gain: an excess pole near 700 Hz or an INP/INN imbalance, which the OTA bench couldn't show.
      - Serious

@@ -59,13 +59,19 @@ def impulse_from_ac(frequency, response):
     return np.arange(points) / (points * step), values
 
 
-def peak_of_magnitude(frequency, magnitude):
-    """Peak of a sampled |H(f)|, by a parabola through the three largest points on log axes."""
+def peak_of_magnitude(frequency, magnitude, edge=False):
+    """Peak of a sampled |H(f)|, by a parabola through the three largest points on log axes.
+
+    With edge set, a largest point at either end of the sweep is returned as it
+    is, where the response has no peak inside the sweep.
+    """
     frequency, magnitude = wavelet.checked_trace(frequency, magnitude, 8)
     if np.any(frequency <= 0) or np.any(magnitude <= 0):
         raise ValueError("frequency and magnitude must be positive")
     index = int(np.argmax(magnitude))
     if index in (0, len(magnitude) - 1):
+        if edge:
+            return float(frequency[index])
         raise ValueError("the magnitude peak lies at the edge of the sweep")
     x = np.log(frequency[index - 1:index + 2])
     y = np.log(magnitude[index - 1:index + 2])

@@ -33,7 +33,14 @@ def centre_frequency(run, name="ac_marr.txt"):
 
 
 def ac(run):
-    return {"fc_hz": centre_frequency(run)}
+    # A filter with no band-pass peak in 1 Hz to 1 kHz (a broken integrator
+    # turns it low-pass) gets the sweep's end as its f_c, which no window holds,
+    # so the row fails on a figure in place of giving none.
+    frequency, (magnitude,) = measure.read_columns(run / "ac_marr.txt", 1)
+    fc = measure.peak_of_magnitude(frequency, magnitude, edge=True)
+    if fc in (frequency[0], frequency[-1]):
+        print(f"note: |H| has no peak inside the sweep and is largest at its end, {fc:g} Hz")
+    return {"fc_hz": fc}
 
 
 def impulse(run, mode):

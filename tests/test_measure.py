@@ -35,6 +35,14 @@ def test_peak_at_the_edge_fails():
         measure.peak_of_magnitude(frequency, resonance(frequency))
 
 
+def test_low_pass_response_gives_the_sweep_end(tmp_path, capsys):
+    frequency = np.geomspace(1.0, 1000.0, 601)
+    magnitude = 5.0 / np.abs(1.0 + 2j * math.pi * frequency / (2.0 * math.pi * 3.0))
+    np.savetxt(tmp_path / "ac_marr.txt", np.column_stack([frequency, magnitude]))
+    assert post.ac(tmp_path)["fc_hz"] == 1.0
+    assert "no peak inside the sweep" in capsys.readouterr().out
+
+
 def bandpass(frequency, centre=20.0, quality=2.0):
     s = 2j * math.pi * frequency
     w0 = 2.0 * math.pi * centre

@@ -16,7 +16,7 @@ Seven identical integrators form an inverse follow-the-leader feedback (IFLF) lo
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI run of commit 5722c88 (.ci/run on a clean clone), with a Netlists column added. Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout (capacitance only); signoff words this "on the schematic". The rows not met, and the parts not built, are listed in signoff/pending with their best figures and reasons, so the run ends SIGNOFF OPEN. The bias array's own configuration, signoff/bias_array.toml, passes DRC, LVS, extraction, its test-mode ratio row (-0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot, extracted) and the layout fault, and ends SIGNOFF PASS.
+The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI run of commit c8d8090 (.ci/run on a clean clone), with a Netlists column added. Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout (capacitance only); signoff words this "on the schematic". The model rows compare golif/model.py, whose parameters come from block simulations at the same corner, with the whole transistor filter, and the logic rows judge the RTL in Icarus and the routed logic. The rows not met are listed in signoff/pending with their best figures and reasons, so the run ends SIGNOFF OPEN. The bias array's own configuration, signoff/bias_array.toml, passes DRC, LVS, extraction, its test-mode ratio row (-0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot, extracted) and the layout fault, and ends SIGNOFF PASS. The datasheet, doc/datasheet.md, gives each row at each corner with its curves.
 
 | Row | Limit | Worst | Unit | Where | Netlists | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -24,22 +24,22 @@ The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI r
 | Marr impulse-response normalised L2 error, wavelet scaled to the measured centre frequency (transistors) | at most 15 | 13.8 | % | fast_hot | schematic cells, extracted bias array | 12.775 | 13.8 | met on the schematic |
 | Marr centre-frequency sigma/mean, fixed-seed mismatch at typical (extracted core) | at most 0.03 | 0.022416 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.022416 | 0.022416 | met on the schematic |
 | Output offset sigma, untrimmed, Marr mode, mismatch at typical (transistors) | at most 6 | 2.7882 | mV | typ, sigma of 30 samples | schematic cells, extracted bias array | 2.7882 | 2.7882 | met on the schematic |
-| Test-mode prediction against the directly measured centre frequency, every corner (transistors) | at most 4 | 10.286 | % | fast_hot | schematic cells, extracted bias array | 0.00019832 | 10.286 | missed on the schematic |
-| Test-mode prediction error in every typical mismatch sample (transistors) | at most 4 | 1.6505 | % | typ sample 28 | schematic cells, extracted bias array | 0.016102 | 1.6505 | met on the schematic |
+| Test-mode prediction against the directly measured centre frequency, every corner (transistors) | at most 4 | 10.286 | % | fast_hot | schematic cells, extracted bias array | 0.00019513 | 10.286 | missed on the schematic |
+| Test-mode prediction error in every typical mismatch sample (transistors) | at most 4 | 1.6505 | % | typ sample 28 | schematic cells, extracted bias array | 0.016101 | 1.6505 | met on the schematic |
 | Supply power, normal mode, Marr, no signal (transistors) | at most 250 | 73.92 | nW | typ | schematic cells, extracted bias array | 73.92 | 73.92 | met on the schematic |
-| State-space model against transistors, Marr centre frequency (model and transistors) | at most 5 |  | % |  | not built |  |  | not measured |
+| State-space model against transistors, Marr centre frequency (model and transistors) | at most 5 | 0.66027 | % | fast_hot | model, schematic cells, extracted bias array | 0.070972 | 0.66027 | met on the schematic |
 | Smallest integrator tail current in the whole filter (transistors) | at least 2 | 2.2841 | nA | slow_cold | schematic cells, extracted bias array | 2.2841 | 2.8659 | met on the schematic |
 | Numerator-switch leakage over the smallest tail current (transistors) | at most 5 | 0.15115 | % | fast_hot | schematic cells, extracted bias array | 0.15115 | 0.15115 | met on the schematic |
 | Whole filter from power-up, synthetic ECG record, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 7.2013 | % | typ | schematic cells, extracted bias array | 7.2013 | 7.2013 | met on the schematic |
 | Whole filter from power-up, one synthetic ECG beat, both modes, normalised error against the ideal wavelet transform (transistors) | at most 15 | 7.3049 | % | slow_cold | schematic cells, extracted bias array | 5.3118 | 7.3049 | met on the schematic |
-| Output buffer loop phase margin with its load, worst of normal and test mode (transistors) | at least 60 | 89.164 | deg | fast_hot | schematic cells, extracted bias array | 89.164 | 90.892 | met |
-| Self-checking bench of the control logic against its reference model (RTL) | at most 0 |  |  |  | not built |  |  | not measured |
-| Outputs left unknown after reset (RTL) | at most 0 |  |  |  | not built |  |  | not measured |
-| Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not built |  |  | not measured |
-| Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 |  | ns |  | not built |  |  | not measured |
-| Routing and DRC violations of the routed logic | at most 0 |  |  |  | not built |  |  | not measured |
+| Output buffer loop phase margin with its load, worst of normal and test mode (transistors) | at least 60 | 89.164 | deg | fast_hot | schematic cells, extracted bias array | 89.164 | 90.831 | met |
+| Self-checking bench of the control logic against its reference model (RTL) | at most 0 | 0 |  | typ | RTL | 0 | 0 | met |
+| Outputs left unknown after reset (RTL) | at most 0 | 0 |  | typ | RTL | 0 | 0 | met |
+| Worst setup slack over the slow and fast corners, 5% derate (routed logic) | at least 0 | 19999 | ns | typ | routed logic | 19999 | 19999 | met |
+| Worst hold slack over the slow and fast corners, 5% derate (routed logic) | at least 0 | 0.1089 | ns | typ | routed logic | 0.1089 | 0.1089 | met |
+| Routing and DRC violations of the routed logic | at most 0 | 0 |  | typ | routed logic | 0 | 0 | met |
 | Gaussian impulse-response normalised L2 error, scaled as for Marr (transistors) | at most 10 | 10.626 | % | slow_cold | schematic cells, extracted bias array | 8.1061 | 10.626 | missed on the schematic (stretch) |
-| Dynamic range at 1% THD (model), noise from .noise of the transistors | at least 40 |  | dB |  | not built |  |  | not measured (stretch) |
+| Dynamic range at 1% THD (model), noise from .noise of the transistors | at least 40 | 16.062 | dB | fast_hot | model, schematic cells, extracted bias array | 16.062 | 35.587 | missed on the schematic (stretch) |
 | Operating point of the filter benches against the settled power-up state, Marr normal and test mode (transistors) | at most 1 | 0.38694 | mV | typ | schematic cells, extracted bias array | 0.24489 | 0.38694 | met on the schematic |
 | Bias follower loop phase margin at IPTAT, worst of both modes with 1 pF and 10 pF on the pin (transistors) | at least 60 | 66.998 | deg | slow_cold | schematic cells, extracted bias array | 66.998 | 67.797 | met |
 | Integrator 1 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0032618 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0032618 | 0.0032618 | met on the schematic |
@@ -49,8 +49,9 @@ The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI r
 | Integrator 5 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0032962 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0032962 | 0.0032962 | met on the schematic |
 | Integrator 6 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0037991 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0037991 | 0.0037991 | met on the schematic |
 | Integrator 7 gm sigma/mean on the bias array, normal mode (transistors) | at most 0.005 | 0.0052117 |  | typ, sigma/mean of 30 samples | schematic cells, extracted bias array | 0.0052117 | 0.0052117 | missed on the schematic |
+| valid_o's rise after a tap change less the time VOUT takes to settle within 1 mV, ECG beat on VIN, worst of both changes (transistors and RTL) | at least 0 | 326 | ms | fast_hot | schematic cells, extracted bias array, RTL | 326 | 336.92 | met on the schematic |
 
-Each cell's gm sigma/mean over 30 typical samples (ota_match): 0.326%, 0.533%, 0.391%, 0.395%, 0.330%, 0.380% and 0.521% for cells 1 to 7. The crossing corners, outside the locked ones, are in runs/crossings.md (`make crossings`, schematic netlists), with their misses.
+Each cell's gm sigma/mean over 30 typical samples (ota_match): 0.326%, 0.533%, 0.391%, 0.395%, 0.330%, 0.380% and 0.521% for cells 1 to 7. The crossing corners, outside the locked ones, are in runs/crossings.md (`make crossings`, schematic netlists), with their misses. Outside the locked corners too, the model sweep (`make sweeps`) finds the Marr centre frequency at 12.95 to 14.59 Hz at tt and 70 C over 1.08 to 1.32 V, outside the 17 to 23 Hz window; this is listed in signoff/pending and the datasheet, and is not fixed.
 
 The figure below comes from `make typ` (impulse_marr and impulse_gauss at typ, schematic cells with the extracted bias array).
 

@@ -197,3 +197,7 @@ The first model gave each OTA an input offset only and put g_a's sign on its out
 ## 41 Dynamic range
 
 The dynamic_range bench reads 22.7 dB at typ, 35.6 dB at slow_cold and 16.1 dB at fast_hot against the stretch row's 40 dB. The transistors' input-referred noise from .noise over 0.5 Hz to 1 kHz is 208 uV rms in Marr mode and 432 uV in Gaussian mode at typ, against the plan's 78 uV, with 92% of it between 10 and 40 Hz. The 1% THD input is 8.7 mV in Marr mode at typ, below the plan's 11 mV, because the offset currents of entry 39 hold the integrators' inputs off the centre of their tanh and bring second harmonics. The model's 1% THD point gives 0.96% (Marr) and 1.35% (Gaussian) THD on transistors at typ. No fix was tried.
+
+## 42 The split fault gave no centre frequency at fast_hot
+
+With the 4:1 split planted, ac_marr at fast_hot found no band-pass peak: |H| fell from 5.0 at 1 Hz over the whole sweep, so its post step stopped with "the magnitude peak lies at the edge of the sweep", the row had no value at that corner, and the fault counted as not caught (CI run of commit c8d8090), although typ read 28.17 Hz. The post step now gives the sweep's end as f_c, with a note, where |H| has no peak inside it. No window holds 1 Hz or 1 kHz, so such a filter fails the row on a figure. Normal runs are unchanged (18.8608 Hz at fast_hot on the same run folder).
