@@ -58,9 +58,9 @@ The benches hold the conditions of the following table unless a row says otherwi
 |---|---|---|
 | Supply VDD | 1.2 V | 1.08 to 1.32 V |
 | Temperature | 27 C | 0 to 70 C |
-| Corner typ | tt MOS, typical passives, 1.2 V, 27 C | |
-| Corner slow_cold | ss MOS, 1.08 V, 0 C | |
-| Corner fast_hot | ff MOS, 1.32 V, 70 C | |
+| Corner typ | tt MOS, typical resistors and capacitors, 1.2 V, 27 C | |
+| Corner slow_cold | ss MOS, wcs resistors and capacitors, 1.08 V, 0 C | |
+| Corner fast_hot | ff MOS, bcs resistors and capacitors, 1.32 V, 70 C | |
 | VCM | 0.40 V | |
 | IPTAT | 8 nA at 27 C, PTAT, from 10 GOhm and 1 pF | |
 | VIN source | 100 kOhm | |
@@ -71,7 +71,7 @@ The benches hold the conditions of the following table unless a row says otherwi
 
 ### 4.1 Schematic cells with the extracted bias array
 
-The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI run of commit c8d8090 (.ci/run on a clean clone). Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout, capacitance only.
+The table below gives each row at each corner, from spec/values.csv of `signoff run signoff/golif.toml` in the CI run of commit c8d8090 (.ci/run on a clean clone). Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout, capacitance only.
 
 | Row | Limit | typ | slow_cold | fast_hot | Unit | Status |
 |---|---|---|---|---|---|---|
