@@ -129,11 +129,11 @@ The following faults were found while closing the corners and while building the
      - test_mode_ratio of signoff/bias_array.toml at every corner; runs/crossings.md.
    * - 20. At ff 1.08 V 70 C the Marr f_c falls to 13.9 Hz, because the integrators' DC inputs sit 13 to 26 mV apart and lose 4 to 11% of their gm on the tanh (entry 28).
      - Serious
-     - Not fixed. The offsets are likely those of the triode splits of row 18, not checked.
+     - Not fixed. The offsets are systematic offsets of the triode splits of row 18 (row 21, runs/offset_70c.md).
      - runs/crossings.md (ac_marr).
    * - 21. At tt and 70 C the Marr f_c falls to 12.95 to 14.59 Hz over 1.08 to 1.32 V, with a Marr error of 34 to 45%. The OTAs' output offset currents (-64 pA at tt 70 C) reach X3 from both integrator 3 and g_a in Marr mode, and hold integrator 3's input 22 to 24 mV off the centre of its tanh (entry 39). The locked corners pass, because fast_hot reads 18.86 Hz.
      - Critical
-     - Not fixed. Row 20 is the same mechanism at ff 1.08 V 70 C.
+     - Not fixed. The cause is a systematic split offset: the triode NMOS diodes of row 18 sit 1.6 mV apart on the two sides, whose units have different lengths, and the turn-around's cascode tunnelling cancels half of it at fast_hot (runs/offset_70c.md). Identical split units with an NMOS cascode under the turn-around's output cascode, simulated on copies, give 17.94 to 18.04 Hz at tt 70 C and 19.25 Hz at ff 1.08 V 70 C; it needs a new fit, arrays and tester ratio. Row 20 is the same mechanism at ff 1.08 V 70 C.
      - make sweeps (model bench over 1.08 to 1.32 V and 0 to 70 C at tt, model against the whole filter); pending row fc_over_temperature.
    * - 22. The plan's noise budget of 78 uV rms at the input, and its input range of 11 mV peak, are not what the transistors give: 208 uV (Marr) and 432 uV (Gaussian) of noise and a 1% THD input of 8.7 mV at typ, so the dynamic range is 22.7 dB against 40 (entry 41).
      - Moderate

@@ -190,6 +190,8 @@ The request times were first printed with `%g`, which dropped the 20 ns edge of 
 
 The model sweep over supply and temperature at tt (make sweeps, the model bench at each point against the whole filter's Marr AC) found the centre frequency at 12.95, 13.63 and 14.59 Hz at 70 C and 1.08, 1.2 and 1.32 V, with a Marr error of 34 to 45%, against 19.3 to 19.7 Hz at 27 C and 20.6 Hz at 0 C. The model, which reproduces these within 0.5%, puts it on the OTAs' output offset currents, -13 pA at 27 C and -64 pA at 70 C at tt (a tanh fitted to each OTA's DC sweep at the corner). The Marr switches swap g_a's inputs but not its output, so g_a's offset current joins integrator 3's at X3, and integrator 3's input sits 22 to 24 mV off the centre of its tanh and loses about 10% of its gm, which the base's sensitivities turn into a 30% lower f_c. This is the mechanism of entry 28 at a nominal supply. The locked corners don't show it: fast_hot reads 18.86 Hz (ac_marr). It is not fixed.
 
+The OTA alone between ideal tails gives the cause (runs/offset_70c.md). The offset is systematic and comes from the triode NMOS diodes of entry 27. At 70 C their nodes fall to about 12 mV, so each split copies 3.3 times its nominal ratio and the ratio moves about 7% per mV of diode voltage. Side A's split units (6.08/243 um) and the turn-around's fingers (6.08/162 um) have equal W/L but different lengths, and the model places their diodes 1.6 mV apart, so side B copies 10% less than side A and OUT sinks -63.7 pA at tt 1.2 V 70 C. Leakage is not the cause: without junctions the offset reads -65.7 pA, and without gate current -61.8 pA. fast_hot passes only because gate tunnelling of the turn-around's output cascode, whose drain sits near VDD, adds 88 to 212 pA to side B at ff 70 C and cancels about half of the offset at 1.32 V. A fix was simulated on copies of the bench folders and not adopted: both splits drawn from identical 4.05/162 um units, and an NMOS cascode on TAIL under the turn-around's output cascode, which takes its tunnelling away. The OTA's offset then reads -4.7 to -6.2 pA at tt 70 C, and the Marr f_c 17.94 to 18.04 Hz at tt 70 C, 19.59, 18.82 and 19.61 Hz at typ, slow_cold and fast_hot, and 19.25 Hz at ff 1.08 V 70 C, with the Marr error at 12.1 to 12.6% and fc_spread 0.0190 (ac_marr, impulse_marr). It moves the OTA's excess phase (-1.99 against -2.32 degrees at 20 Hz, typ) and test-mode gm ratio, so the fit, the capacitor arrays and the tester ratio must be redone with it, and the smaller split units raise their threshold mismatch from about 0.10 to 0.15 mV, which ota_match must judge.
+
 ## 40 First state-space model
 
 The first model gave each OTA an input offset only and put g_a's sign on its output. It read 18.0 Hz at tt 1.2 V 70 C where the transistors read 13.6 Hz, and its 1% THD input of 27.7 mV gave 2.0% and 3.1% THD on transistors. The model now carries each OTA's output offset current, solves the DC operating point and takes each gm at rest there, with the sign on g_a's input. Its f_c then holds the transistors' within 0.66% at the three corners and 0.43% over the tt grid (model bench, make sweeps). Two measurement traps followed: gm from the DC sweep scattered 6.30 to 6.41 nS across identical cells, because 1 mV steps sit near the 1 pA current tolerance, so gm and the output conductance come from AC; and a 1e9 current-to-voltage source for .noise stopped Newton on IPTAT, where a gain of 1 converges.
