@@ -159,7 +159,7 @@ def section(rows, command, terms):
              "* and at most one partial square unit, every device within the kit's 75 um side limit (MIM.g).",
              f"* Each array hangs from X_j through an rppd lead resistor R_j that puts its zero at {ZERO_HZ:g} Hz",
              "* (golif/caps.py gives the reason).",
-             "* C_pF is the array's and lead_pF the lead resistor's capacitance to VSS.",
+             "* C_pF is the array's capacitance to VSS, and lead_pF that of its series resistor R_j.",
              "*  cell  units  partial_um  C_pF       tau_ms   R_kOhm   lead_um   lead_pF"]
     for cell, tau, target, full, partial, drawn in rows:
         shown = f"{partial:.3f}" if partial is not None else "none"

@@ -72,7 +72,7 @@ class Filter:
     """x' = A x + B u, y = C x, with x = (v_1..v_7, i_1..i_7, i_a).
 
     v_j is the voltage on C_j and i_j the current of OTA j after its excess
-    pole w_j. Node X_j sits above C_j by the lead's drop, X_j = v_j + R_j i_Xj,
+    pole w_j. Node X_j sits above C_j by the drop on R_j, X_j = v_j + R_j i_Xj,
     where the current into the branch is i_Xj = i_j + t_j i_a - (G X)_j and
     t_j = 1 at the tap of the mode, 0 elsewhere. G holds each OTA's output
     conductance g_o,j on its own node and its input link g_l,j, the gate

@@ -200,7 +200,7 @@ def test_committed_arrays_match_tau_times_gm():
     fc = float(arguments[arguments.index("--fc-hz") + 1])
     drawn = caps.drawn(caps.FILTER.read_text(), caps.kit_terms())
     for cell, _, target, _, _, _ in caps.design(gm, fc):
-        # the array and its lead resistor's capacitance to VSS make up tau_j g
+        # the array and its series resistor's capacitance to VSS make up tau_j g
         lead = caps.lead_capacitance(caps.lead_length_um(target))
         assert drawn[cell][2] + lead == pytest.approx(target, rel=1e-3)
 
