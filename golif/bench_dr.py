@@ -2,7 +2,6 @@
 # bench_dr.py: dynamic range at 1% THD with transistor noise
 # ------------------------------------------------------------------------------
 import math
-import sys
 
 import numpy as np
 
@@ -67,7 +66,7 @@ def transistor_thd(folder, header, netlist, mode, amplitude, frequency, settle):
 
 
 def main():
-    folder, header, netlist = blocks.environment()
+    folder, header, netlist = spice.command_bench()
     filter_model, _ = blocks.build(folder, header, netlist)
 
     found = {}
@@ -87,14 +86,9 @@ def main():
         found[f"dr_db_{mode}"] = model.dynamic_range_db(amplitude, noise)
     found["dr_db"] = min(found[f"dr_db_{mode}"] for mode in wavelet.MODES)
 
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(found)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spice.exit_with(main)

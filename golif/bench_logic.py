@@ -5,8 +5,9 @@ import argparse
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
+
+from golif import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/golif_ctrl.sv", "bench/logic/golif_ctrl_model.sv", "bench/logic/golif_ctrl_tb.sv"]
@@ -72,8 +73,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spice.exit_with(main)

@@ -2,9 +2,8 @@
 # bench_model.py: state-space model against the transistor filter
 # ------------------------------------------------------------------------------
 import json
-import sys
 
-from golif import blocks, model
+from golif import blocks, model, spice
 
 NOISE_BAND_HZ = (0.5, 1000.0)
 
@@ -37,7 +36,7 @@ def figures(normal, test, filter_fc):
 
 
 def main():
-    folder, header, netlist = blocks.environment()
+    folder, header, netlist = spice.command_bench()
     normal, parameters = blocks.build(folder, header, netlist)
     test, test_parameters = blocks.build(folder, header, netlist, test=True)
     filter_fc = blocks.filter_centre(folder, header, netlist)
@@ -57,14 +56,9 @@ def main():
     for index, value in enumerate(parameters["capacitance_f"], 1):
         print(f"c{index}_pf = {1e12 * value:.6g}")
 
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(found)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spice.exit_with(main)

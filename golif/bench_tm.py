@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------
 # bench_tm.py: test-mode prediction against the measured centre frequency
 # ------------------------------------------------------------------------------
-import os
-import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -16,23 +13,9 @@ CAPTURE_FROM_S = STEP_S - 2e-3
 CAPTURE_TO_S = STEP_S + 20e-3
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError(f"{', '.join(missing)} not set; this runs as a sign-off command bench")
-    return [Path(os.environ[name]) for name in names]
-
-
-def without_includes(path):
-    return re.sub(r"(?im)^\.include\s+\S+\s*$", "", path.read_text())
-
-
 def deck(title, header, netlist, mode_lines, control):
     """Header and cells from sign-off, the filter levels above them, the bench fixture."""
-    parts = [title, f".include {header}", f".include {netlist}",
-             without_includes(ROOT / "netlist" / "golif_buf.spice"),
-             without_includes(ROOT / "netlist" / "golif_filter.spice"),
+    parts = [title, *spice.filter_levels(header, netlist),
              *mode_lines,
              (ROOT / "bench" / "filter_fixture.spice").read_text(),
              ".control", "set num_threads=1", *control, ".endc", ".end"]
@@ -40,7 +23,7 @@ def deck(title, header, netlist, mode_lines, control):
 
 
 def main():
-    folder, header, netlist = environment()
+    folder, header, netlist = spice.command_bench()
 
     # normal mode, centre frequency from AC
     normal = deck("Golif tm_predict: normal-mode centre frequency", header, netlist,
@@ -72,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError) as error:
-        print(f"error: {error}")
-        sys.exit(1)
+    spice.exit_with(main)

@@ -2,7 +2,6 @@
 # blocks.py: block simulations that set the model's parameters
 # ------------------------------------------------------------------------------
 import math
-import os
 import re
 from pathlib import Path
 
@@ -18,18 +17,6 @@ TEST_HZ = 320.0
 SWEEP_MV = 90
 NOISE_BAND_HZ = (0.1, 1e4)
 LEAD_HZ = (1.0, 3450.0)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise RuntimeError(f"{', '.join(missing)} not set; this runs as a sign-off command bench")
-    return [Path(os.environ[name]) for name in names]
-
-
-def without_includes(text):
-    return re.sub(r"(?im)^\.include\s+\S+\s*$", "", text)
 
 
 def control(lines):
@@ -90,7 +77,7 @@ def ota_deck(header, netlist, test):
     frequency = TEST_HZ if test else NORMAL_HZ
     outputs = " ".join(f"i(vo{cell})" for cell in CELLS)
     lines = ["Golif model: OTAs on the bias array", f".include {header}", f".include {netlist}",
-             without_includes((ROOT / "netlist" / "golif_buf.spice").read_text()),
+             spice.without_includes(ROOT / "netlist" / "golif_buf.spice"),
              f".param tm={1 if test else 0}", OTA_FIXTURE, guesses()]
     for cell in CELLS:
         lines += ota_cell_lines(cell)
@@ -257,9 +244,7 @@ def arrays(folder, header):
 # ------------------------------------------------------------------------------
 def filter_deck(title, header, netlist, mode, control_lines, test=False, signal="dc 0 ac 1"):
     select = "sel_g=1 sel_m=0" if mode == "gauss" else "sel_g=0 sel_m=1"
-    parts = [title, f".include {header}", f".include {netlist}",
-             without_includes((ROOT / "netlist" / "golif_buf.spice").read_text()),
-             without_includes(FILTER.read_text()),
+    parts = [title, *spice.filter_levels(header, netlist),
              f".param {select} tm={1 if test else 0} vdd_start={{vdd}}",
              f"vsignal vin_source vcm_ref {signal}",
              (ROOT / "bench" / "filter_fixture.spice").read_text()]

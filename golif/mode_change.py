@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from golif import bench_tm, measure, post, spice, wavelet
+from golif import measure, post, spice, wavelet
 
 ROOT = Path(__file__).resolve().parent.parent
 TOLERANCE_V = 1e-3
@@ -151,9 +151,7 @@ def fixture(drivers):
 
 
 def deck(title, header, netlist, fixture_text, lines, control):
-    parts = [title, f".include {header}", f".include {netlist}",
-             bench_tm.without_includes(ROOT / "netlist" / "golif_buf.spice"),
-             bench_tm.without_includes(ROOT / "netlist" / "golif_filter.spice"),
+    parts = [title, *spice.filter_levels(header, netlist),
              *lines, fixture_text,
              ".control", "set num_threads=1", *control, ".endc", ".end"]
     return "\n".join(parts) + "\n"
@@ -429,7 +427,7 @@ def change_figures(folder, requests, end):
 # benches
 # ------------------------------------------------------------------------------
 def settle_bench():
-    folder, header, netlist = bench_tm.environment()
+    folder, header, netlist = spice.command_bench()
     powerup, changes = settle_decks(header, netlist)
     spice.run(powerup, folder, "powerup", own_init=False)
     spice.run(changes, folder, "changes", own_init=False)
@@ -437,7 +435,7 @@ def settle_bench():
 
 
 def change_bench():
-    folder, header, netlist = bench_tm.environment()
+    folder, header, netlist = spice.command_bench()
     clock_hz = rtl_parameter("CLOCK_MAX_HZ")
     settle_ms = rtl_parameter("SETTLE_MS")
     logic, reference, requests, end = change_decks(header, netlist, settle_ms)
@@ -459,8 +457,7 @@ def main(argv=None):
     except (RuntimeError, ValueError) as error:
         print(f"error: {arguments.bench}: {error}")
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    spice.print_figures(figures)
     return 0
 
 

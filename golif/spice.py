@@ -2,12 +2,15 @@
 # spice.py: ngspice runs outside sign-off, at the locked corners
 # ------------------------------------------------------------------------------
 import os
+import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "golif.limits.toml"
+NETLISTS = ROOT / "netlist"
 
 
 def corners():
@@ -65,3 +68,40 @@ def run(deck, folder, name="deck", own_init=True, timeout=1800):
     if done.returncode != 0 or any(word in log for word in ("Error", "error:", "Timestep too small", "aborted")):
         raise RuntimeError(f"ngspice failed in {folder / name}.spice; see {name}.log")
     return done.stdout
+
+
+# ------------------------------------------------------------------------------
+# command benches
+# ------------------------------------------------------------------------------
+def command_bench():
+    """The run folder, header and cell netlist that sign-off gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"{', '.join(missing)} not set; this runs as a sign-off command bench")
+    return [Path(os.environ[name]) for name in names]
+
+
+def without_includes(path):
+    return re.sub(r"(?im)^\.include\s+\S+\s*$", "", Path(path).read_text())
+
+
+def filter_levels(header, netlist):
+    """Sign-off's header and leaf cells, then the buffer and filter levels above them."""
+    return [f".include {header}", f".include {netlist}",
+            without_includes(NETLISTS / "golif_buf.spice"),
+            without_includes(NETLISTS / "golif_filter.spice")]
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def exit_with(main):
+    """Runs a bench's main, and turns its errors into one line and exit status 1."""
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as error:
+        print(f"error: {error}")
+        sys.exit(1)

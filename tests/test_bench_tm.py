@@ -3,14 +3,16 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from golif import bench_tm
+from golif import bench_tm, spice
 
 
 def test_refuses_to_run_outside_a_command_bench(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(RuntimeError):
-        bench_tm.environment()
+        spice.command_bench()
+    with pytest.raises(RuntimeError):
+        bench_tm.main()
 
 
 def test_deck_holds_the_levels_above_the_cells(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from golif import blocks, fit, model, model_report
+from golif import bench_dr, bench_model, blocks, fit, model, model_report
 
 COEFFICIENTS = json.loads((Path(fit.__file__).with_name("coefficients.json")).read_text())
 
@@ -161,8 +161,9 @@ def test_ota_guesses_name_only_nodes_of_the_ota_deck():
 def test_benches_refuse_to_run_outside_a_command_bench(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(RuntimeError):
-        blocks.environment()
+    for bench in (bench_model, bench_dr):
+        with pytest.raises(RuntimeError):
+            bench.main()
 
 
 # ------------------------------------------------------------------------------
