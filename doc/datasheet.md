@@ -18,7 +18,7 @@ Seven identical integrators form an inverse follow-the-leader feedback (IFLF) lo
  IPTAT --> [PMOS bias mirror array, 16-unit reference leg, TM] --> tails of I1..I7, g_a, buffer
 ```
 
-The OTA has a PMOS input pair in weak inversion and NMOS 5:1 current-splitting loads, so its gm is near I_tail / (12 n U_T), 6.4 nS on a 2.5 nA tail at 27 C. The bias mirror array copies IPTAT into the tails through a common-centroid grid of 11.55/26.2 um PMOS units. Its reference leg is sixteen units in normal mode and one unit in test mode. Each integrating capacitor is an array of 70 um cap_cmim units that hangs from its node through an rppd lead resistor, whose zero at 3.45 kHz cancels the OTA's excess phase in both modes.
+The OTA has a PMOS input pair in weak inversion and NMOS 5:1 current-splitting loads, so its gm is near I_tail / (12 n U_T), 6.37 nS on a 2.51 nA tail at typ (model bench, schematic OTA on the extracted bias array). The bias mirror array copies IPTAT into the tails through a common-centroid grid of 11.55/26.2 um PMOS units. Its reference leg is sixteen units in normal mode and one unit in test mode. Each integrating capacitor is an array of 70 um cap_cmim units that hangs from its node through an rppd lead resistor, whose zero at 3.45 kHz at typ (`make caps`) cancels most of the OTA's excess phase in both modes.
 
 The control logic (rtl/golif_ctrl.sv) drives SEL_G, SEL_M and TM from the chip's mode and test requests. It synchronises both requests, opens a break-before-make gap in which both selects are low on every mode change, and holds valid_o low until VOUT has settled after reset, a mode change and the end of test mode.
 
@@ -135,7 +135,7 @@ The bias array's own configuration, signoff/bias_array.toml, runs signoff's DRC 
 
 ### 4.3 State-space model
 
-golif/model.py is the state-space IFLF with each cell's gm, output conductance and excess phase, its capacitor array and lead resistor, and a tanh law for large signals. The model bench takes every parameter from block simulations at the same corner and prints the model's Marr centre frequency against the whole filter's. Its figures in the CI run of commit c8d8090 (.ci/run on a clean clone) are listed in the following table.
+golif/model.py is the state-space IFLF with each cell's gm, output conductance and excess phase, its capacitor array and series resistor, and a tanh law for large signals. The model bench takes every parameter from block simulations at the same corner and prints the model's Marr centre frequency against the whole filter's. Its figures in the CI run of commit c8d8090 (.ci/run on a clean clone) are listed in the following table.
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -217,7 +217,7 @@ With VIN at VCM, VOUT settles within 1 mV of its final level in 329.6 ms after p
 
 ## 7 Production test
 
-With TM high every bias rises sixteenfold, and the filter runs near 310 Hz and settles sixteen times sooner. The tester holds Marr mode, steps VIN by 10 mV and captures VOUT for 20 ms. The Marr step response is minus the Gaussian impulse response, so its shape gives the test-mode centre frequency. `make tester TRACE=capture.csv` takes that frequency as the spectral peak of the capture's derivative and divides it by the constant ratio R = 15.879 (tm_predict at typ, schematic cells, extracted bias array). It prints the predicted normal-mode centre frequency and PASS from 17.71 to 22.08 Hz, the row's window narrowed by the 4% prediction limit. It exits 0 for a pass, 1 for a readable part outside the window, and 2 for a trace it can't read, each with its reason.
+With TM high every bias rises sixteenfold, and the filter's centre frequency rises to 310.16 Hz at typ (tm_predict, schematic cells, extracted bias array), so it settles sixteen times sooner. The tester holds Marr mode, steps VIN by 10 mV and captures VOUT for 20 ms. The Marr step response is minus the Gaussian impulse response, so its shape gives the test-mode centre frequency. `make tester TRACE=capture.csv` takes that frequency as the spectral peak of the capture's derivative and divides it by the constant ratio R = 15.908 (310.16 Hz over 19.497 Hz, tm_predict at typ, schematic cells, extracted bias array). It prints the predicted normal-mode centre frequency and PASS from 17.71 to 22.08 Hz, the row's window narrowed by the 4% prediction limit. It exits 0 for a pass, 1 for a readable part outside the window, and 2 for a trace it can't read, each with its reason.
 
 The capture is a CSV of time (s) and VOUT (V) with one header line, below any '#' lines. It must be sampled at 20 kHz or faster for 20 ms after the step. It may carry up to 200 uV rms of noise, 12-bit quantisation over 1.2 V and 1 mV of baseline drift. A fit of the nominal Marr step response locates the response, removes the baseline, and rejects an inverted, truncated or Gaussian-mode trace. At the capture limits the rms error of the prediction is 0.41%, and about one capture in six reads more than 0.5% off (`python3 -m golif.tester_cases --spread`, 120 synthetic captures of fixed seeds that are not committed).
 

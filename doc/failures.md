@@ -203,3 +203,7 @@ The dynamic_range bench reads 22.7 dB at typ, 35.6 dB at slow_cold and 16.1 dB a
 ## 42 The split fault gave no centre frequency at fast_hot
 
 With the 4:1 split planted, ac_marr at fast_hot found no band-pass peak: |H| fell from 5.0 at 1 Hz over the whole sweep, so its post step stopped with "the magnitude peak lies at the edge of the sweep", the row had no value at that corner, and the fault counted as not caught (CI run of commit c8d8090), although typ read 28.17 Hz. The post step now gives the sweep's end as f_c, with a note, where |H| has no peak inside it. No window holds 1 Hz or 1 kHz, so such a filter fails the row on a figure. Normal runs are unchanged (18.8608 Hz at fast_hot on the same run folder).
+
+## 43 Block decks of the model bench
+
+The OTA deck first took ota_match's operating-point guesses, which are typical ones, and did not converge at slow_cold; it now takes the filter fixture's guesses for each corner. `ac lin 2 1 3450` gave one point, so the capacitor arrays are read by two single-point AC analyses. ngspice numbers its noise plots unpredictably, and a save list stops .noise, so the noise decks save all and step back with `setplot previous`. An RK4 step on a model with an ideal pole was unstable, so the transient model takes substeps and refuses a model that is too stiff for them. While the tt 70 C loss of entry 39 was traced, a second operating point in the same ngspice session at ff 1.08 V 70 C fell into the pseudo-transient and landed on a false state with every node near 0 V, so the integrators' DC inputs were read from the pair's V_GS after the AC run.
