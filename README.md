@@ -16,7 +16,7 @@ Seven identical integrators form an inverse follow-the-leader feedback (IFLF) lo
 
 ## Results
 
-The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI run of commit c8d8090 (.ci/run on a clean clone), with a Netlists column added. Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout (capacitance only); signoff words this "on the schematic". The model rows compare golif/model.py, whose parameters come from block simulations at the same corner, with the whole transistor filter, and the logic rows judge the RTL in Icarus and the routed logic. The rows not met are listed in signoff/pending with their best figures and reasons, so the run ends SIGNOFF OPEN. The bias array's own configuration, signoff/bias_array.toml, passes DRC, LVS, extraction, its test-mode ratio row (-0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot, extracted) and the layout fault, and ends SIGNOFF PASS. The CI run of commit e31c9a7, which changed the ac_marr post step so that the split fault fails on a figure at fast_hot (design failures, entry 42), repeated every figure, caught all four planted faults and took 1616 s. The datasheet, doc/datasheet.md, gives each row at each corner with its curves.
+The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI run of commit c8d8090 (.ci/run on a clean clone), with a Netlists column added. Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout (capacitance only); signoff words this "on the schematic". The model rows compare golif/model.py, whose parameters come from block simulations at the same corner, with the whole transistor filter, and the logic rows judge the RTL in Icarus and the routed logic. The rows not met are listed in signoff/pending with their best figures and reasons, so the run ends SIGNOFF OPEN. The bias array's own configuration, signoff/bias_array.toml, passes DRC, LVS, extraction, its test-mode ratio row (-0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot, extracted) and the layout fault, and ends SIGNOFF PASS. The CI run of commit e31c9a7, which changed the ac_marr post step so that the split fault fails on a figure at fast_hot (design failures, entry 42), repeated every figure, caught all four planted faults and took 1616 s, and so did the CI run of commit c67ec9a, after the command benches' helpers were shared (1493 s). The datasheet, doc/datasheet.md, gives each row at each corner with its curves.
 
 | Row | Limit | Worst | Unit | Where | Netlists | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
