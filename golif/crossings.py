@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 CONFIG = "runs/crossings.toml"
-CORNERS = ("ss_1v08_0c", "ff_1v08_70c", "ss_cap_bcs", "ff_cap_wcs")
+CORNERS = ("slow_cold_bcs", "fast_hot_low_wcs", "ss_1v08_0c", "ff_1v08_70c", "ff_cap_wcs")
 
 # bench, figures shown, and the bound each figure is held to (low, high)
 BENCHES = {
