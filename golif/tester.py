@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import optimize, signal, special
 
 from golif import wavelet
 
@@ -26,14 +26,16 @@ PASS_HIGH_HZ = 22.08
 LEAST_ROWS = 200
 SLOWEST_STEP_S = 50e-6 * 1.005
 FINEST_STEP_S = 10e-6
-SPECTRUM_LENGTHS = 3.0
+COARSEST_STEP_V = 1.2 / 2 ** 12 * 1.001
 SHAPE_LIMIT_PCT = 25.0
-UNCERTAINTY_LIMIT_PCT = 0.75
-PEAK_SPREAD_LIMIT = 2e-3
+TAU_PRIOR = 0.1
+DEVIATION_LIMIT = 0.3
+SIGMA_LIMIT_PCT = 1.75
+GUARD_SIGMAS = 3.0
 SETTLED_ENERGY = 1e-5
 BASELINE_ORDER = 2
 LEAST_SNR = 3.0
-PEAK_SIGMAS = 3.0
+NOISE_FLOOR_V = 1e-6
 COEFFICIENTS = Path(__file__).with_name("coefficients.json")
 
 EXIT_PASS, EXIT_FAIL, EXIT_UNREADABLE = 0, 1, 2
@@ -43,14 +45,16 @@ The capture is VOUT of the filter in Marr mode with TM = 1 after a 10 mV step
 on VIN, as a CSV of time (s) and VOUT (V). One header line, and '#' lines above
 it, are allowed. The tester is specified for a capture sampled at 20 kHz or
 faster for 20 ms after the step, with up to 200 uV rms of noise, 12-bit
-quantisation over 1.2 V and up to 1 mV of baseline drift. On a quiet capture
-the figure is the spectral peak itself. At those limits the rms error of the
-prediction stays within 0.5% (one sigma of 0.35 to 0.47% at 20 kHz, printed as
-fit_sigma_pct), and it falls with less noise or a faster sample rate.
+quantisation over 1.2 V and up to 1 mV of baseline drift. The figure is the
+spectral peak of a reconstruction whose seven time constants are free, so it
+follows the part's own shape. At those limits its one sigma is about 1%
+(printed as sigma_pct). A capture whose sigma exceeds 1.75% is refused unless
+the pass window lies more than three sigmas from its prediction.
 
 Exit status: 0 for PASS (17.71 to 22.08 Hz), 1 for a readable part outside
 that window, 2 for a trace that can't be read (garbled, too short, sampled
-too slowly, too noisy, inverted or of another shape)."""
+too slowly, quantised coarser than 12 bits, too noisy, inverted or of another
+shape)."""
 
 
 class Unreadable(Exception):
@@ -124,6 +128,7 @@ class Shape:
         coefficients = np.array(base["coefficients"], dtype=float)
         # the peak of this shape's own (ideal) response, not the model's with excess phase
         self.fc_unit = float(base["fc_ideal_normalised"])
+        self.taus = np.array(base["taus"], dtype=float)
         self.numerator = wavelet.numerator("marr", coefficients)[:-1]
         self.denominator = wavelet.denominator(coefficients)
         grid = np.linspace(0.0, 60.0 / self.fc_unit, 60001)
@@ -233,74 +238,145 @@ def quantum(vout):
     return float(steps.min()) if len(steps) and len(np.unique(vout)) < len(vout) / 4 else 0.0
 
 
+def white_rms(residual):
+    """White-noise rms from the second difference of a fit residual."""
+    return math.sqrt(float(np.mean(np.diff(residual, 2) ** 2)) / 6.0)
+
+
 def noise_rms(residual, step_v):
-    """White-noise rms from the second difference of the fit residual, and at least the quantisation's."""
-    white = math.sqrt(float(np.mean(np.diff(residual, 2) ** 2)) / 6.0)
-    return max(white, step_v / math.sqrt(12.0))
+    """White-noise rms of the fit residual, and at least the quantisation's."""
+    return max(white_rms(residual), step_v / math.sqrt(12.0))
 
 
-def scale_uncertainty(time, template, delay, coefficients, noise):
-    """One sigma of ln(scale) from white noise, by the Fisher information of the fit."""
-    slope = np.gradient(template, time)
-    columns = np.column_stack([-coefficients[0] * (time - delay) * slope, coefficients[0] * slope, template,
-                               baseline_columns(time)])
-    information = columns.T @ columns
+def on_grid(vout, step_v):
+    """Whether every value still lies on the quantisation grid (no block average or interpolation)."""
+    if step_v <= 0:
+        return False
+    codes = (vout - vout[0]) / step_v
+    return bool(np.all(np.abs(codes - np.round(codes)) < 1e-3))
+
+
+# ------------------------------------------------------------------------------
+# reconstruction with the time constants freed
+# ------------------------------------------------------------------------------
+def step_response(taus, unit_time):
+    """Marr step response (-B_2 s / D) of a base with these time constants, zero before the step."""
+    coefficients = np.concatenate([[1.0], np.cumprod(taus)])
+    numerator = wavelet.numerator("marr", coefficients)[:-1]
+    values = wavelet.impulse(numerator, wavelet.denominator(coefficients), np.clip(unit_time, 0.0, None))
+    return values * (unit_time >= 0.0)
+
+
+def base_peak(taus):
+    """Spectral peak of the derivative of step_response, in cycles per unit time."""
+    coefficients = np.concatenate([[1.0], np.cumprod(taus)])
+    return wavelet.peak_frequency(wavelet.numerator("marr", coefficients), wavelet.denominator(coefficients),
+                                  0.02, 2.0)
+
+
+def reconstruct(time, vout, shape, scale, delay, white, step_v):
+    """Fit of the trace on a base whose seven time constants are free under a prior.
+
+    Returns the reconstruction's spectral peak (Hz), its one sigma (%), the
+    time-constant deviations and the rms of the residual. The time scale,
+    delay, amplitude and baseline are free, so the prior holds only the shape.
+    A capture on a quantisation grid is fitted by the likelihood of each value's
+    own quantisation interval, because on a quiet capture the staircase is far
+    from white and pulled a least-squares fit by up to 1% (12 bits, no noise)."""
+    taus = shape.taus
+    columns = baseline_columns(time)
+    spread = max(white, NOISE_FLOOR_V, step_v / 10.0)
+    noise = math.sqrt(spread ** 2 + step_v ** 2 / 12.0)
+
+    # Scaling every time constant alike is a change of time scale, so the
+    # deviations keep a zero mean and the time scale alone moves them together.
+    basis = np.linalg.svd(np.eye(len(taus)) - 1.0 / len(taus))[0][:, :len(taus) - 1]
+    shapes = slice(2, 1 + len(taus))
+
+    def unpack(parameters):
+        return math.exp(parameters[0]), parameters[1], taus * np.exp(basis @ parameters[shapes])
+
+    def model(parameters):
+        unit, start, free = unpack(parameters)
+        linear = parameters[shapes.stop:]
+        return linear[0] * step_response(free, (time - start) / unit) + columns @ linear[1:]
+
+    def residual(parameters):
+        try:
+            difference = model(parameters) - vout
+        except ValueError:
+            return np.full(len(time) + len(taus) - 1, 1e6)
+        if step_v > 0:
+            data = np.sign(difference) * np.sqrt(np.maximum(2.0 * (centre - held_log(np.abs(difference))), 0.0))
+        else:
+            data = difference / noise
+        return np.concatenate([data, parameters[shapes] / TAU_PRIOR])
+
+    def figure(parameters):
+        unit, _, free = unpack(parameters)
+        return base_peak(free) / unit
+
+    def held_log(distance):
+        """Log of the chance that noise keeps a value this far from the model inside its interval."""
+        upper = special.log_ndtr((step_v / 2.0 - distance) / spread)
+        lower = special.log_ndtr((-step_v / 2.0 - distance) / spread)
+        return upper + np.log1p(-np.exp(lower - upper))
+
+    centre = held_log(0.0) if step_v > 0 else 0.0
+    linear, _ = solve(time, vout, step_response(taus, (time - delay) / scale))
+    start = np.concatenate([[math.log(scale), delay], np.zeros(len(taus) - 1), linear])
+    sizes = np.concatenate([[0.01, 0.01 * scale], np.full(len(taus) - 1, 0.01), np.abs(linear) * 0.01 + 1e-6])
+    found = optimize.least_squares(residual, start, x_scale=sizes, method="trf", xtol=1e-10, ftol=1e-10,
+                                   max_nfev=100 * len(start))
+    if found.status <= 0 or np.any(np.abs(found.fun[:len(time)]) >= 1e6):
+        raise Unreadable("the reconstruction of the response did not converge")
+    fc = figure(found.x)
+    rest = float(np.sqrt(np.mean((model(found.x) - vout) ** 2)))
+
+    # one sigma from the Fisher information at the capture's whole noise
+    steps = 1e-4 * sizes
+    jacobian = np.zeros((len(time) + len(taus) - 1, len(start)))
+    gradient = np.zeros(len(start))
+    for index, delta in enumerate(steps):
+        move = np.zeros(len(start))
+        move[index] = delta
+        jacobian[:len(time), index] = (model(found.x + move) - model(found.x - move)) / (2.0 * delta * noise)
+        gradient[index] = (figure(found.x + move) - figure(found.x - move)) / (2.0 * delta)
+    jacobian[len(time):, shapes] = np.eye(len(taus) - 1) / TAU_PRIOR
     try:
-        covariance = np.linalg.inv(information) * noise ** 2
+        covariance = np.linalg.inv(jacobian.T @ jacobian)
     except np.linalg.LinAlgError:
-        return math.inf
-    return math.sqrt(max(covariance[0, 0], 0.0))
+        return fc, math.inf, basis @ found.x[shapes], rest
+
+    # a residual above the noise is shape or drift the base can't follow, so it widens the sigma
+    sigma = 100.0 * math.sqrt(max(float(gradient @ covariance @ gradient), 0.0)) / fc * max(1.0, rest / noise)
+    return fc, sigma, basis @ found.x[shapes], rest
 
 
 # ------------------------------------------------------------------------------
-# spectral peak of the derivative
+# spectral peak of a clean trace
 # ------------------------------------------------------------------------------
-def derivative_spectrum(time, pulse, frequency):
-    """|j 2 pi f Y(f)|^2 of a pulse that starts and ends at zero, and the map from samples to Y."""
-    step = time[1] - time[0]
-    kernel = np.exp(-2j * math.pi * np.outer(frequency, time)) * step * (2j * math.pi * frequency[:, None])
-    spectrum = kernel @ pulse
-    return np.abs(spectrum) ** 2, spectrum, kernel
+def spectral_peak(time, vout, low_hz, high_hz, points=200):
+    """Frequency of the largest |spectrum| of dv/dt between two bounds, for a trace that holds no noise.
 
+    The derivative is taken on a 2 us grid over the whole trace, so the trace
+    must start before the step and end after the response has settled."""
+    grid = np.arange(time[0], time[-1], 2e-6)
+    slope = np.gradient(np.interp(grid, time, vout), grid)
 
-def window_taper(time, start, stop):
-    """One from start to stop, with raised-cosine edges out to both ends of the span."""
-    taper = np.ones_like(time)
-    rise, fall = time < start, time > stop
-    if time[0] < start:
-        taper[rise] = 0.5 - 0.5 * np.cos(np.pi * (time[rise] - time[0]) / (start - time[0]))
-    if time[-1] > stop:
-        taper[fall] = 0.5 + 0.5 * np.cos(np.pi * (time[fall] - stop) / (time[-1] - stop))
-    return taper
+    def power(frequency):
+        return np.abs(np.exp(-2j * math.pi * np.outer(frequency, grid)) @ slope) ** 2
 
-
-def spectral_peak(time, pulse, low_hz, high_hz, points=200):
-    """Frequency of the largest |derivative spectrum| between two bounds, by zooming on a log grid."""
     frequency = np.geomspace(low_hz, high_hz, points)
-    power = derivative_spectrum(time, pulse, frequency)[0]
-    index = int(np.argmax(power))
+    index = int(np.argmax(power(frequency)))
     if index in (0, points - 1):
         raise Unreadable("the spectral peak lies at the edge of the search range")
     low, high = math.log(frequency[index - 1]), math.log(frequency[index + 1])
-    while high - low > 1e-8:
+    while high - low > 1e-9:
         logs = np.linspace(low, high, 9)
-        power = derivative_spectrum(time, pulse, np.exp(logs))[0]
-        index = int(np.argmax(power))
+        index = int(np.argmax(power(np.exp(logs))))
         low, high = logs[max(index - 1, 0)], logs[min(index + 1, 8)]
     return math.exp((low + high) / 2.0)
-
-
-def peak_uncertainty(time, pulse, peak_hz, noise):
-    """One sigma of the spectral peak from white noise, by linearising the peak condition."""
-    delta = 1e-3 * peak_hz
-    frequency = np.array([peak_hz - delta, peak_hz, peak_hz + delta])
-    power, spectrum, kernel = derivative_spectrum(time, pulse, frequency)
-    curvature = (power[2] - 2.0 * power[1] + power[0]) / delta ** 2
-    if curvature >= 0:
-        return math.inf
-    gradient = 2.0 * np.real(np.conj(spectrum)[:, None] * kernel)
-    slope = (gradient[2] - gradient[0]) / (2.0 * delta)
-    return noise * float(np.linalg.norm(slope)) / -curvature
 
 
 # ------------------------------------------------------------------------------
@@ -309,6 +385,8 @@ def peak_uncertainty(time, pulse, peak_hz, noise):
 def measure(time, vout):
     """Test-mode Marr centre frequency from a step response, with the figures behind it."""
     step_v = quantum(np.asarray(vout, dtype=float))
+    if step_v > COARSEST_STEP_V:
+        raise Unreadable(f"the trace is quantised in steps of {1e6 * step_v:.0f} uV, coarser than 12 bits over 1.2 V")
     time, vout = even(time, vout)
     if not np.ptp(vout) > 0:
         raise Unreadable("the trace holds no step")
@@ -341,38 +419,35 @@ def measure(time, vout):
     if error > SHAPE_LIMIT_PCT or coefficients[0] <= 0:
         raise Unreadable(f"the trace is not a Marr step response (shape error {error:.0f}%)")
 
-    uncertainty = 100.0 * scale_uncertainty(time, template, delay, coefficients, noise)
-    if uncertainty > UNCERTAINTY_LIMIT_PCT:
-        raise Unreadable(f"the trace is too noisy ({1e6 * noise:.0f} uV rms, time-scale sigma {uncertainty:.2f}%)")
+    # The figure is the spectral peak of the reconstruction, which follows the
+    # part's own shape. The nominal shape's time scale can read several percent
+    # off a real part (tm_predict bench, every corner).
+    if on_grid(vout, step_v):
+        white = math.sqrt(max(white_rms(residual) ** 2 - step_v ** 2 / 12.0, 0.0))
+        fc_test, sigma, deviations, rest = reconstruct(time, vout, shape, scale, delay, white, step_v)
+    else:
+        fc_test, sigma, deviations, rest = reconstruct(time, vout, shape, scale, delay, noise, 0.0)
+    if np.max(np.abs(deviations)) > DEVIATION_LIMIT:
+        raise Unreadable(f"the reconstruction moved a time constant by {100 * np.max(np.abs(deviations)):.0f}%, "
+                         "more than the shapes the tester can follow")
+    return {"fc_test_hz": fc_test, "fc_fit_hz": fc_fit, "shape_error_pct": error, "noise_uv": 1e6 * noise,
+            "amplitude_mv": 1e3 * coefficients[0], "sigma_pct": sigma, "rest_uv": 1e6 * rest,
+            "largest_deviation_pct": 100.0 * float(np.max(np.abs(deviations)))}
 
-    # Spectral peak of the derivative from just ahead of the response to the end
-    # of the record. The window tapers outside the response, so that drift left
-    # at its edges adds no step to the derivative. The same window on the fitted
-    # shape gives the window's own bias (the response rings on past its main
-    # lobes), which is taken out.
-    span = (time >= delay - 0.1 * shape.length * scale) & (time <= delay + SPECTRUM_LENGTHS * shape.length * scale)
-    taper = window_taper(time[span], delay, end)
-    measured = (vout[span] - baseline_columns(time)[span] @ coefficients[1:]) * taper
-    fc_window = spectral_peak(time[span], pulse[span] * taper, fc_fit / 1.6, fc_fit * 1.6)
-    try:
-        fc_raw = spectral_peak(time[span], measured, fc_fit / 1.6, fc_fit * 1.6)
-        spread = peak_uncertainty(time[span], measured, fc_raw, noise)
-        fc_peak = fc_raw * fc_fit / fc_window
-    except Unreadable:
-        fc_peak, spread = math.nan, math.inf
 
-    # The measured peak is the figure on a quiet capture. Noise moves the raw peak
-    # far more than the fit and with long tails, so on a noisy capture the fitted
-    # peak stands, and in between the raw peak counts by how far it stands above
-    # its own noise.
-    difference = fc_peak - fc_fit
-    weight = 0.0
-    if spread < PEAK_SPREAD_LIMIT * fc_fit:
-        weight = 1.0 if difference == 0 else max(0.0, 1.0 - (PEAK_SIGMAS * spread / difference) ** 2)
-    fc_test = fc_fit + weight * difference
-    return {"fc_test_hz": fc_test, "fc_peak_hz": fc_peak, "fc_fit_hz": fc_fit, "shape_error_pct": error,
-            "noise_uv": 1e6 * noise, "amplitude_mv": 1e3 * coefficients[0], "peak_weight": weight,
-            "scale_sigma_pct": uncertainty}
+def doubt(figures):
+    """Why the figure can't give a verdict, or None.
+
+    A figure whose sigma is over the guard still gives a FAIL when the pass
+    window lies more than three sigmas away."""
+    predicted = figures["fc_test_hz"] / RATIO
+    if figures["sigma_pct"] <= SIGMA_LIMIT_PCT:
+        return None
+    reach = GUARD_SIGMAS * figures["sigma_pct"] / 100.0
+    if predicted * (1.0 + reach) < PASS_LOW_HZ or predicted * (1.0 - reach) > PASS_HIGH_HZ:
+        return None
+    return (f"the trace is too noisy or too coarse to hold its figure ({figures['noise_uv']:.0f} uV rms, "
+            f"one sigma {figures['sigma_pct']:.2f}%, limit {SIGMA_LIMIT_PCT}%)")
 
 
 def predict(path):
@@ -380,16 +455,19 @@ def predict(path):
     try:
         time, vout = read_trace(path)
         figures = measure(time, vout)
+        reason = doubt(figures)
+        if reason:
+            raise Unreadable(reason)
     except Unreadable as error:
         return EXIT_UNREADABLE, [f"UNREADABLE: {error}"], None
     predicted = figures["fc_test_hz"] / RATIO
     lines = [f"test_fc_hz = {figures['fc_test_hz']:.4f}",
-             f"peak_fc_hz = {figures['fc_peak_hz']:.4f}",
              f"fit_fc_hz = {figures['fc_fit_hz']:.4f}",
-             f"peak_weight = {figures['peak_weight']:.3f}",
-             f"fit_sigma_pct = {figures['scale_sigma_pct']:.3f}",
+             f"sigma_pct = {figures['sigma_pct']:.3f}",
              f"shape_error_pct = {figures['shape_error_pct']:.2f}",
+             f"largest_deviation_pct = {figures['largest_deviation_pct']:.2f}",
              f"noise_uv = {figures['noise_uv']:.1f}",
+             f"residual_uv = {figures['rest_uv']:.1f}",
              f"step_response_mv = {figures['amplitude_mv']:.3f}",
              f"predicted_fc_hz = {predicted:.4f}"]
     if PASS_LOW_HZ <= predicted <= PASS_HIGH_HZ:

@@ -19,10 +19,23 @@ SAMPLE_S = 10e-6
 FULL_SCALE_V = 1.2
 ANSWERS = "tester_answers.csv"
 
+# log deviations of the seven time constants from the base, near those that
+# the tester reconstructs from the typical transistor trace
+OFF_NOMINAL = (-0.04, -0.02, -0.01, -0.02, 0.01, -0.02, 0.10)
+
 
 def base():
     data = json.loads(tester.COEFFICIENTS.read_text())
     return np.array(data["coefficients"], dtype=float), float(data["fc_ideal_normalised"])
+
+
+def shaped(deviations):
+    """The base's coefficients with its time constants moved, and the Marr spectral peak per unit time."""
+    coefficients, fc_unit = base()
+    if deviations is None:
+        return coefficients, fc_unit
+    taus = np.array(json.loads(tester.COEFFICIENTS.read_text())["taus"]) * np.exp(deviations)
+    return np.concatenate([[1.0], np.cumprod(taus)]), tester.base_peak(taus)
 
 
 def mode_response(mode, coefficients, unit_time):
@@ -41,9 +54,12 @@ def gauss_scale_for(fc_hz):
 
 
 def capture(fc_hz=20.0, mode="marr", polarity=1.0, scale_s=None, pre_step_s=PRE_STEP_S, capture_s=CAPTURE_S,
-            sample_s=SAMPLE_S, noise_v=0.0, bits=None, ramp_v=0.0, wander_v=0.0, seed=1):
-    """VOUT of a part whose normal-mode Marr f_c is fc_hz, for a 10 mV step at pre_step_s."""
-    coefficients, fc_unit = base()
+            sample_s=SAMPLE_S, noise_v=0.0, bits=None, ramp_v=0.0, wander_v=0.0, seed=1, deviations=None):
+    """VOUT of a part whose normal-mode Marr f_c is fc_hz, for a 10 mV step at pre_step_s.
+
+    With deviations, the part's time constants are moved from the base's, and
+    fc_hz is still its test-mode spectral peak over the ratio."""
+    coefficients, fc_unit = shaped(deviations)
     scale = scale_s or fc_unit / (fc_hz * tester.RATIO)
     time = np.arange(int(round((pre_step_s + capture_s) / sample_s)) + 1) * sample_s
     response = STEP_V * mode_response(mode, coefficients, (time - pre_step_s) / scale)
@@ -79,6 +95,10 @@ def write(path, time, vout, note, comment=True):
 REALISTIC = dict(sample_s=50e-6, noise_v=200e-6, bits=12, ramp_v=1e-3)
 CASES = [
     ("tester_step_typ", 20.0, 0, "clean capture at 100 kHz", {}),
+    ("tester_off_nominal", 20.0, 0, "time constants off the base as in a real part, clean at 100 kHz",
+     dict(deviations=OFF_NOMINAL)),
+    ("tester_realistic_off_nominal", 20.0, 0, "time constants off the base, noise, 12 bits, 1 mV ramp, 20 kHz",
+     dict(REALISTIC, deviations=OFF_NOMINAL, seed=23)),
     ("tester_noisy", 20.0, 0, "200 uV rms of noise at 20 kHz", dict(sample_s=50e-6, noise_v=200e-6, seed=11)),
     ("tester_quantised", 20.0, 0, "12 bits over 1.2 V at 20 kHz, no noise", dict(sample_s=50e-6, bits=12)),
     ("tester_ramp", 20.0, 0, "1 mV ramp over the capture", dict(ramp_v=1e-3)),
@@ -95,6 +115,8 @@ CASES = [
     ("tester_truncated", 20.0, 2, "capture cut 6 ms after the step", dict(REALISTIC, sample_s=10e-6, capture_s=6e-3,
                                                                            seed=20)),
     ("tester_slow_sampled", 20.0, 2, "sampled at 10 kHz", dict(sample_s=100e-6)),
+    ("tester_coarse", 20.0, 2, "11 bits over 1.2 V", dict(REALISTIC, bits=11, seed=24)),
+    ("tester_too_noisy", 20.0, 2, "400 uV rms of noise at 20 kHz", dict(REALISTIC, noise_v=400e-6, seed=25)),
     ("tester_drift_only", 20.0, 2, "1 mV of drift and noise, no step", dict(REALISTIC, polarity=0.0, seed=21)),
     ("tester_gauss", 20.0, 2, "Gaussian-mode response", dict(REALISTIC, mode="gauss", seed=22)),
     ("tester_gauss_inverted", 20.0, 2, "inverted Gaussian-mode response, derivative peak on 20 Hz",
@@ -110,14 +132,23 @@ def case_capture(options):
 
 
 def spread(seeds=range(1000, 1020)):
-    """Prediction errors (%) over captures at the specified limits, which are not committed."""
+    """Prediction error and sigma (%) over captures at the specified limits, which are not committed.
+
+    A capture that the tester refuses gives a row of nan."""
     rows = []
-    for fc_hz in (17.9, 20.0, 21.9):
-        for drift in (dict(ramp_v=1e-3), dict(ramp_v=0.0, wander_v=1e-3)):
-            for seed in seeds:
-                time, vout = capture(fc_hz, seed=seed, **dict(REALISTIC, **drift))
-                figures = tester.measure(time, vout)
-                rows.append((100.0 * (figures["fc_test_hz"] / tester.RATIO - fc_hz) / fc_hz, figures["scale_sigma_pct"]))
+    for deviations in (None, OFF_NOMINAL):
+        for fc_hz in (17.9, 20.0, 21.9):
+            for drift in (dict(ramp_v=1e-3), dict(ramp_v=0.0, wander_v=1e-3)):
+                for seed in seeds:
+                    time, vout = capture(fc_hz, seed=seed, deviations=deviations, **dict(REALISTIC, **drift))
+                    try:
+                        figures = tester.measure(time, vout)
+                        if tester.doubt(figures):
+                            raise tester.Unreadable(tester.doubt(figures))
+                    except tester.Unreadable:
+                        rows.append((np.nan, np.nan))
+                        continue
+                    rows.append((100.0 * (figures["fc_test_hz"] / tester.RATIO - fc_hz) / fc_hz, figures["sigma_pct"]))
     return np.array(rows)
 
 
@@ -125,13 +156,16 @@ def main():
     parser = argparse.ArgumentParser(description="write the tester's synthetic captures and their answers")
     parser.add_argument("--out", default="tests/cases")
     parser.add_argument("--spread", action="store_true",
-                        help="print the prediction's error over 120 captures at the limits instead")
+                        help="print the prediction's error over 240 captures at the limits instead")
     arguments = parser.parse_args()
     if arguments.spread:
         rows = spread()
-        errors = np.abs(rows[:, 0])
-        print(f"captures {len(rows)}, rms error {np.sqrt(np.mean(errors ** 2)):.3f}%, worst {errors.max():.3f}%, "
-              f"over 0.5%: {np.count_nonzero(errors > 0.5)}, fit sigma {rows[:, 1].min():.3f} to {rows[:, 1].max():.3f}%")
+        read = rows[np.isfinite(rows[:, 0])]
+        errors = np.abs(read[:, 0])
+        print(f"captures {len(rows)}, refused {len(rows) - len(read)}, mean error {np.mean(read[:, 0]):+.3f}%, "
+              f"rms error {np.sqrt(np.mean(errors ** 2)):.3f}%, worst {errors.max():.3f}%, "
+              f"over 0.5%: {np.count_nonzero(errors > 0.5)}, over 1%: {np.count_nonzero(errors > 1.0)}, "
+              f"sigma {read[:, 1].min():.3f} to {read[:, 1].max():.3f}%")
         return
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
