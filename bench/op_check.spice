@@ -8,10 +8,10 @@ Golif op_check: operating points against the settled power-up state
 
 vsignal vin_source vcm_ref dc 0
 
-* Every filter bench takes its operating point from the fixture's typical
-* guesses, with a pseudo-transient as fallback. Here each state's operating
-* point is compared with the end of a power-up transient from 0 V, which can't
-* fall into a false state. The transients are long enough for the slowest
+* Every filter bench takes its operating point from the fixture's guesses,
+* with a pseudo-transient as fallback. Here each state's operating point is
+* compared with the end of a power-up transient from 0 V, which can't fall
+* into a false state. The transients are long enough for the slowest
 * corner: 2 s in normal mode and 0.3 s in test mode.
 .control
 set num_threads=1
@@ -72,8 +72,11 @@ let op_test[9] = v(iptat)
 let op_test[10] = v(xdut.xbias.gate)
 set op_plot_test = $curplot
 
+* Gear stops this power-up at 0 C with a time step too small on VCM, so it
+* integrates by the trapezoidal rule. Only its end state is compared.
 alterparam vdd_start=0
 reset
+option method=trap
 tran 0.2m 0.3 0.25 0.2m
 let last = length(time) - 1
 let settled = vector(11)
