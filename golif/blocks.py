@@ -48,17 +48,19 @@ vob    ob    hold 0
 def guesses():
     """The filter fixture's operating-point guesses for the nodes that this deck shares with the filter.
 
-    They hold settled values at slow_cold and at typ, where the guesses of
-    bench/ota_match.spice hold typical values alone."""
+    They are the generated guesses of each process and supply (make guesses),
+    where those of bench/ota_match.spice hold typical values alone. The deck's
+    supply is live from the first point, so vdd_start is the supply itself, and
+    the guesses' own parameters come along."""
     text = (ROOT / "bench" / "filter_fixture.spice").read_text()
     entries = re.findall(r"v\(xdut\.([^)]+)\)=(\{[^}]*\}|\S+)", text)
-    kept = []
+    kept = [".param vdd_start={vdd}"] + re.findall(r"^\.param guess_\w+=.*$", text, flags=re.M)
     for node, value in entries:
         node = node.replace("xbuffer.xota.", "xbuf.")
         if re.fullmatch(r"(xbias|xint\d|xga|xbuf)\..+|t[1-7ab]", node):
             kept.append(f".nodeset v({node})={value}")
     kept += [f".nodeset v(iptat)={value}" for value in re.findall(r"v\(iptat\)=(\{[^}]*\})", text)]
-    if len(kept) < 50:
+    if len(kept) < 52:
         raise ValueError("bench/filter_fixture.spice holds too few operating-point guesses for the OTAs")
     return "\n".join(kept)
 

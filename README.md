@@ -18,6 +18,8 @@ Seven identical integrators form an inverse follow-the-leader feedback (IFLF) lo
 
 The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI run of commit c8d8090 (.ci/run on a clean clone), with a Netlists column added. Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout (capacitance only); signoff words this "on the schematic". The model rows compare golif/model.py, whose parameters come from block simulations at the same corner, with the whole transistor filter, and the logic rows judge the RTL in Icarus and the routed logic. The rows not met are listed in signoff/pending with their best figures and reasons, so the run ends SIGNOFF OPEN. The bias array's own configuration, signoff/bias_array.toml, passes DRC, LVS, extraction, its test-mode ratio row (-0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot, extracted) and the layout fault, and ends SIGNOFF PASS. The CI run of commit e31c9a7, which changed the ac_marr post step so that the split fault fails on a figure at fast_hot (design failures, entry 42), repeated every figure, caught all four planted faults and took 1616 s, and so did the CI run of commit c67ec9a, after the command benches' helpers were shared (1493 s). The datasheet, doc/datasheet.md, gives each row at each corner with its curves.
 
+With the lock of five corners, and the Marr centre frequency judged over 0, 27 and 70 C and 1.08, 1.2 and 1.32 V at each, the same design misses 17 to 23 Hz at 19 of the 45 points (10.96 Hz at fast_hot_low_wcs, 70 C, 1.08 V, to 24.32 Hz at slow_cold_bcs, 0 C, 1.32 V), and the Marr error, the ECG beat and the test-mode prediction miss at the two crossing corners (a whole `signoff run signoff/golif.toml` on commit 5d47936, schematic cells with the extracted bias array; the figures are in signoff/pending). The table below is from the three former corners and is kept until the OTA of design failures, entry 46, or its successor is in the filter.
+
 | Row | Limit | Worst | Unit | Where | Netlists | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | Marr centre frequency, 20 Hz within 15% (extracted core) | at least 17, at most 23 | 18.861 | Hz | fast_hot | schematic cells, extracted bias array | 18.861 | 19.497 | met on the schematic |
@@ -82,7 +84,12 @@ The project needs these tools on the machine:
 
 - `signoff`, the sign-off command. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`. The kit on this machine is IHP-Open-PDK with no release tag; its change log opens with "[Unreleased] - 2024-10-14".
-- Python 3.11 with the packages of requirements.txt.
+- Python 3.11 with the packages of requirements.txt (`make setup`).
+- GNU Make (4.4.1 here).
+- Icarus Verilog 13.0 (`iverilog`), for the control logic's testbench and its co-simulation in ngspice.
+- Yosys 0.69, for the logic's synthesis in the flow.
+- OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), with OpenROAD 26Q2, for the logic's flow.
+- KLayout 0.30.8, for the kit's DRC of the routed logic.
 
 ## Use
 
@@ -93,10 +100,12 @@ make setup
 make typ
 ```
 
-The tests run with `make test`. The other commands are listed in the following table.
+`make typ` draws the bias mirror array first (`make layout`), because every filter bench simulates its extraction. The tests run with `make test`, and `make help` prints every target with one line each. The other commands are listed in the following table.
 
 | Command | What it does |
 |---|---|
+| `make help` | Every make target, one line each |
+| `make guesses` | The operating-point guesses of bench/filter_fixture.spice, from power-up transients in both modes at every locked corner over 0, 27 and 70 C and 1.08, 1.2 and 1.32 V (runs in build/guesses) |
 | `make fit` | Searches the denominator and delay, and writes golif/coefficients.json |
 | `make typ` | Impulse responses of both modes at typ, and doc/figures/impulse_typ.png |
 | `make tester` | Predicted normal-mode f_c and PASS or FAIL from a test-mode capture; TRACE defaults to the committed synthetic capture tests/cases/tester_step_typ.csv, and `make tester TRACE=capture.csv` reads another |
@@ -113,6 +122,6 @@ The tests run with `make test`. The other commands are listed in the following t
 | `make model` | The model bench at typ, slow_cold and fast_hot, and a table of the model's figures at each: f_c against the transistors, Marr and Gaussian L2 error, test-mode ratio, 1% THD input, noise and dynamic range |
 | `make sweeps` | The model bench over 1.08 to 1.32 V and 0 to 70 C at tt, and ota_match's 30 typical samples, into doc/figures/model_sweep.png and doc/figures/model_fc_monte_carlo.png |
 
-The tester reads VOUT in Marr mode with TM = 1 after a 10 mV step on VIN, as a CSV of time (s) and VOUT (V) with one header line and any '#' lines above it. It is specified for a capture sampled at 20 kHz or faster for 20 ms after the step, with up to 200 uV rms of noise, 12-bit quantisation over 1.2 V and up to 1 mV of baseline drift. A fit of the nominal Marr step response locates the response, removes the baseline and rejects an inverted, truncated or Gaussian-mode trace. On a quiet capture the test-mode centre frequency is the spectral peak of the derivative, and on a noisy one the fitted time scale stands. At the capture limits the fit's sigma is 0.35 to 0.47% (the bound for any estimator when the step time is unknown), so the rms error of the prediction is 0.41% and about one capture in six reads more than 0.5% off (`python3 -m golif.tester_cases --spread`, 120 synthetic captures that are not committed). On the typical transistor trace the fitted time scale reads 3.2% above the spectral peak (320.64 against 310.64 Hz, tm_predict bench, typ, schematic cells with the extracted bias array), and a noisy capture of a real part carries that difference. The tester exits 0 for a pass, 1 for a readable part outside 17.71 to 22.08 Hz, and 2 for a trace it can't read, each with its reason.
+The tester reads VOUT in Marr mode with TM = 1 after a 10 mV step on VIN, as a CSV of time (s) and VOUT (V) with one header line and any '#' lines above it. It is specified for a capture sampled at 20 kHz or faster for 20 ms after the step, with up to 200 uV rms of noise, 12-bit quantisation over 1.2 V and up to 1 mV of baseline drift. A fit of the nominal Marr step response locates the response, removes the baseline and rejects an inverted, truncated or Gaussian-mode trace. The test-mode centre frequency is the spectral peak of a reconstruction whose seven time constants are free under a 10% prior, so it follows the part's own shape. On the transistor traces it reads the clean spectral peak within 0.14%, where the nominal shape's time scale reads 1.9 to 4.3% high, and on the specified capture of those traces it reads +0.13%, -0.79% and +1.57% off the clean peak (tm_predict bench at typ, slow_cold and fast_hot, schematic cells with the extracted bias array). At the capture limits its one sigma is 0.9 to 1.6%, and over 240 synthetic captures the rms error is 1.01% and the worst 3.0% (`python3 -m golif.tester_cases --spread`, captures that are not committed), above the 0.5% that the test-mode budget gives the estimator (listed in signoff/pending). The tester prints its sigma, refuses a capture whose sigma exceeds 1.75% unless the pass window lies more than three sigmas away, and refuses a capture coarser than 12 bits over 1.2 V. It exits 0 for a pass, 1 for a readable part outside 17.71 to 22.08 Hz, and 2 for a trace it can't read, each with its reason.
 
 CI runs `.ci/run`, which installs what it uses, builds the tables and cases, reruns the fit, runs the tests and then `signoff run` on every configuration in signoff/, and prints signoff/pending.

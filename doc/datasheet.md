@@ -71,6 +71,8 @@ The benches hold the conditions of the following table unless a row says otherwi
 
 ### 4.1 Schematic cells with the extracted bias array
 
+The centre frequency is not met over the specification's supply and temperature range. Over the five locked corners at 0, 27 and 70 C and 1.08, 1.2 and 1.32 V, ac_marr reads 10.96 to 24.32 Hz and misses 17 to 23 Hz at 19 of 45 points (every 70 C point but fast_hot at 1.32 V, and slow_cold_bcs at 0 C). At the crossing corners the Marr error reads 19.07% (slow_cold_bcs) and 46.76% (fast_hot_low_wcs), the ECG beat 16.32% at fast_hot_low_wcs, and the test-mode prediction 51.4% and 42.9% (a whole `signoff run signoff/golif.toml` on commit 5d47936, schematic cells with the extracted bias array). The table below holds the three former corners alone.
+
 The table below gives each row at each corner, from spec/values.csv of `signoff run signoff/golif.toml` in the CI run of commit c8d8090 (.ci/run on a clean clone). Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout, capacitance only.
 
 | Row | Limit | typ | slow_cold | fast_hot | Unit | Status |

@@ -207,3 +207,23 @@ With the 4:1 split planted, ac_marr at fast_hot found no band-pass peak: |H| fel
 ## 43 Block decks of the model bench
 
 The OTA deck first took ota_match's operating-point guesses, which are typical ones, and did not converge at slow_cold; it now takes the filter fixture's guesses for each corner. `ac lin 2 1 3450` gave one point, so the capacitor arrays are read by two single-point AC analyses. ngspice numbers its noise plots unpredictably, and a save list stops .noise, so the noise decks save all and step back with `setplot previous`. An RK4 step on a model with an ideal pole was unstable, so the transient model takes substeps and refuses a model that is too stiff for them. While the tt 70 C loss of entry 39 was traced, a second operating point in the same ngspice session at ff 1.08 V 70 C fell into the pseudo-transient and landed on a false state with every node near 0 V, so the integrators' DC inputs were read from the pair's V_GS after the AC run.
+
+## 44 Tester on quantised captures of real parts
+
+The tm_predict trace at typ read within 0.15% as simulated, but 3.1% high once quantised to 12 bits. On a quiet capture the tester took the spectral peak of the derivative, and quantisation moved it onto the nominal shape's time scale, which reads 3.4% above the spectral peak at typ, 1.9% at slow_cold and 4.3% at fast_hot, because a real part's shape is not the nominal one. The tm_predict bench now hands the tester the specified capture (20 kHz, 12 bits over 1.2 V, 200 uV rms of seeded noise) and prints the clean trace's spectral peak beside the tester's figure. The figure is now the spectral peak of a reconstruction with all seven time constants free under a 10% prior, and a capture on a quantisation grid is fitted by the likelihood of each value's interval. The reconstruction matches each transistor trace to 2.8 to 3.9 uV rms and reads its clean peak within 0.14%. Fits with one common excess pole, lossy integrators or one to three free time constants left 0.6 to 6% of bias. On the specified capture the figure reads +0.13%, -0.79% and +1.57% against the clean peak at typ, slow_cold and fast_hot (one sigma 1.04 to 1.08%; tm_predict, schematic cells with the extracted bias array), against +3.6%, +1.9% and +4.6% before.
+
+What remains: with seven free time constants the Cramer-Rao bound on the peak at 200 uV and 20 kHz is 0.9 to 1.2%, and 0.81% with a 1% prior. A real part's shape can't be told from the nominal one at that noise, yet their peaks differ by 2 to 4%, so the 0.5% estimator share of the test-mode budget does not hold on the specified capture. It holds at 100 kHz with 200 uV (sigma 0.50%) or at 20 kHz with 50 uV (0.48%), on synthetic captures. A noiseless 12-bit capture still reads up to 0.7% low, and the 10% prior leaves -0.43% of bias on an off-nominal shape at the capture limits. Each is a listed miss in tests/test_tester.py.
+
+## 45 Operating-point guesses over the grid
+
+With typical guesses most of ac_marr's 45 grid points fell back to the pseudo-transient, and the runs took 108 CPU minutes. The fixture's guesses are now generated (`make guesses`) from power-up transients in both modes at every locked corner over 0, 27 and 70 C and 1.08, 1.2 and 1.32 V. Each node's guess is a parabola in the supply, averaged over temperature, for each mode and process. A deck reads its process from a parameter of the kit's MOS corner section (sg13g2_lv_nmos_dphibo), and it can't read its temperature before it runs, because ngspice refuses temper in a .param or .nodeset. Newton or gmin stepping then converges on 42 of the 45 points, and the 45 runs take 30 CPU minutes (19.4 minutes on two cores). The three left are tt and ss at 70 C and 1.08 V, which fall back in 467 to 664 s, because the guess of IPTAT is 74 mV low there (IPTAT is 0.503, 0.552 and 0.639 V at 0, 27 and 70 C, typ, 1.08 V).
+
+At 0 C the power-up itself stopped with a time step too small on VCM, under gear in test mode at typ 1.08 V and ss 1.2 and 1.32 V, and under the trapezoidal rule at ss 1.08 V. Power-up decks are therefore guessed at 0 V, and op_check's test-mode power-up integrates by the trapezoidal rule. op_check at slow_cold_bcs, 1.32 V and 0 C then reads 0.10 mV in both modes (28.7 s). Over the grid the power-up still stops at slow_cold_bcs 1.2 V 0 C and typ 1.32 V 0 C, and normal mode reads 1.58 and 1.64 mV at slow_cold_bcs 70 C against 1 mV, so op_settled stays at its corners (listed in signoff/pending).
+
+## 46 Folded OTA over the supply and temperature grid
+
+The folded prototype of entry 30 was reworked in runs/ota_grid/ so that every ratio device is saturated and drains to a node that does not follow VDD, with both sides alike. Each side has six identical 10/120 um common-gate units, each under a wide upper device at L = 2 um, so both sides pass one sixth (the prototype passed a sixth on side A and a seventh on side B, which its 18% wider output unit mostly made up). Side A's units feed a PMOS 6:1 split of 12/48 um units, and g_a's sinks have one finger for each tail unit. Narrow cascodes with their gates on TAIL sit between the wide devices and the high nodes, because gate-drain tunnelling of the wide upper devices (58 pA at typ) first gave -5.6 mV of offset in g_a. The OTA takes the bias array's gate line through a new port. Five candidates are recorded with their figures in runs/ota_grid/candidates.md (`signoff sim runs/ota_grid/ota_grid.toml ota --corner C --at temp=T --at vdd=V --samples 0`, schematic OTA, ideal PTAT tails, gate line from a schematic copy of the bias array).
+
+The best candidate gives 6.638 nS, a test-mode ratio of 15.363, offsets within 0.24 mV and 57.8 dB of gain at typ, and an excess phase of -0.73 degrees at 20 Hz and -1.71 degrees at 320 Hz in test mode. Over 27 of the 45 grid points (tt, ss and ff at every temperature and supply) it misses at 70 C: gm -5.75% of typical and the ratio +2.76% at ff 70 C 1.08 V, -7.9 mV of normal-mode offset and -25.4 mV in g_a at ff 70 C 1.32 V, and 34.9 dB of gain in g_a. The cause of the offsets is leakage: at ff 70 C the PMOS split's drain junctions (19 to 23 pA), the gate current of its 576 um2 units (15 pA) and the upper devices' tunnelling (24 pA) are about a tenth of g_a's 0.16 nA output-unit current in normal mode. Test mode holds within 0.51 mV because its currents are sixteen times larger. The ratio's move follows the input pair's inversion level in test mode and was not worked on. tt and ss at 0 C and 1.08 V found no operating point, and three low-supply points settled in a false state with the sink bias collapsed (gc near 20 mV). Its gm sigma/mean read 0.24% to 0.39% over the 26 typical samples that converged (ota_match), with four samples lost.
+
+The OTA is not in the filter. The next attempt must cut the leakage share of the smallest currents at 70 C (smaller PMOS split units or a split that does not carry g_a's signal at a sixth of its side current), bias the sinks from a loop that can't collapse at low supply, and take the ratio's inversion-level move.
