@@ -179,12 +179,7 @@ def section(rows, command, terms):
 
 def replaced(text, block):
     """The netlist with its generated block swapped for a new one."""
-    begin, end = text.count(BEGIN), text.count(END)
-    if begin != 1 or end != 1 or text.index(BEGIN) > text.index(END):
-        raise ValueError("the netlist must hold exactly one pair of capacitor markers, in order")
-    head = text[:text.index(BEGIN)]
-    tail = text[text.index(END) + len(END):].lstrip("\n")
-    return head + block + tail
+    return spice.swap_block(text, BEGIN, END, block, "the netlist's capacitor block")
 
 
 def drawn(text, terms):

@@ -63,10 +63,7 @@ def without_block(text):
 
 
 def replaced(text, block):
-    begin, end = text.count(BEGIN), text.count(END)
-    if begin != 1 or end != 1 or text.index(BEGIN) > text.index(END):
-        raise ValueError("the fixture must hold exactly one pair of guess markers, in order")
-    return text[:text.index(BEGIN)] + block + text[text.index(END) + len(END):].lstrip("\n")
+    return spice.swap_block(text, BEGIN, END, block, "the fixture's guess block")
 
 
 # ------------------------------------------------------------------------------

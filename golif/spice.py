@@ -105,3 +105,10 @@ def exit_with(main):
     except (RuntimeError, ValueError) as error:
         print(f"error: {error}")
         sys.exit(1)
+
+
+def swap_block(text, begin, end, block, what):
+    """text with its one generated block, from the begin marker to the end marker, swapped for block."""
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ValueError(f"{what} must hold exactly one pair of markers, in order")
+    return text[:text.index(begin)] + block + text[text.index(end) + len(end):].lstrip("\n")
