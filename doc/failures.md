@@ -227,3 +227,21 @@ The folded prototype of entry 30 was reworked in runs/ota_grid/ so that every ra
 The best candidate gives 6.638 nS, a test-mode ratio of 15.363, offsets within 0.24 mV and 57.8 dB of gain at typ, and an excess phase of -0.73 degrees at 20 Hz and -1.71 degrees at 320 Hz in test mode. Over 27 of the 45 grid points (tt, ss and ff at every temperature and supply) it misses at 70 C: gm -5.75% of typical and the ratio +2.76% at ff 70 C 1.08 V, -7.9 mV of normal-mode offset and -25.4 mV in g_a at ff 70 C 1.32 V, and 34.9 dB of gain in g_a. The cause of the offsets is leakage: at ff 70 C the PMOS split's drain junctions (19 to 23 pA), the gate current of its 576 um2 units (15 pA) and the upper devices' tunnelling (24 pA) are about a tenth of g_a's 0.16 nA output-unit current in normal mode. Test mode holds within 0.51 mV because its currents are sixteen times larger. The ratio's move follows the input pair's inversion level in test mode and was not worked on. tt and ss at 0 C and 1.08 V found no operating point, and three low-supply points settled in a false state with the sink bias collapsed (gc near 20 mV). Its gm sigma/mean read 0.24% to 0.39% over the 26 typical samples that converged (ota_match), with four samples lost.
 
 The OTA is not in the filter. The next attempt must cut the leakage share of the smallest currents at 70 C (smaller PMOS split units or a split that does not carry g_a's signal at a sixth of its side current), bias the sinks from a loop that can't collapse at low supply, and take the ratio's inversion-level move.
+
+## 47 Marr error at ff, 0 C and 1.32 V
+
+impulse_marr reads 15.38% at ff with the bcs passives, 0 C and 1.32 V (f_c 21.50 Hz), against 13.60% at 1.2 V. The locked rows judge fast transistors only at 70 C, so the project's row marr_l2_grid runs the impulse_marr deck over the same grid as marr_fc (bench impulse_marr_grid). It misses at 20 of 45 points: this one, slow_cold_bcs at 0 and 27 C, and every 70 C point but fast_hot and fast_hot_low_wcs at 1.32 V (`signoff sim signoff/golif.toml impulse_marr_grid --corner CORNER --at temp=T --at vdd=V --samples 0`, schematic cells with the extracted bias array).
+
+The cause is a DC current into X3 that grows with the supply. At ff and 0 C each OTA's output current at zero input is -2.4 pA at 1.08 V and +17.1 pA at 1.32 V (ota bench, ideal tails). It comes from gate-drain tunnelling of the turn-around's 48 um output cascode xmbou, whose gate sits on db and whose drain sits on dp, a V_SG below VDD. The tunnelling current enters db, so side B copies more than side A. In Marr mode g_a's current and integrator 3's both reach X3, and integrator 3's input sits off the centre of its tanh.
+
+Attempt 1 was the fix of entry 39: side A and the turn-around drawn from one 4.0533/162 um unit, and an NMOS cascode of 4/1 um with its gate on TAIL that holds xmbou's drain near 0.49 V. It was simulated on a branch and is not in the filter. The OTA's output current at zero input read -6.8 and -5.6 pA at ff, 0 C, 1.08 and 1.32 V, and -19.4 and -16.3 pA at ff, 70 C (against -72.7 and -29.6 pA), with 6.60 nS, a test-mode ratio of 15.643, 54.3 dB and -1.99 degrees at 20 Hz at typ (ota bench). With regenerated operating-point guesses and the tester ratio retaken at typ (15.134, 296.41 Hz over 19.585 Hz) a run of .ci/run on a clean clone of the attempt's commit, which did not land, gave:
+
+- marr_l2_grid 11.4 to 14.76% at all 45 points, and marr_l2 met at the five corners;
+- marr_fc outside the window at 9 of 45 points, 15.60 to 23.44 Hz, against 19 points and 10.96 to 24.32 Hz;
+- tm_predict 0.20, 7.79, 8.51, 0.26 and 3.02% at typ, slow_cold, fast_hot, slow_cold_bcs and fast_hot_low_wcs;
+- every cell's gm sigma/mean 0.36 to 0.48%, fc_spread 0.019, valid_margin 315 to 365 ms at the five corners, gauss_l2 7.07 to 11.33% and dynamic_range 21.7 to 36.6 dB;
+- tm_predict_mismatch with no figure at typical sample 13, where the tester refused the specified capture (one sigma 1.76% against its 1.75% guard).
+
+That last row was met before, so the attempt was left out. Its test-mode step response is smaller and less peaked: 6.17 mV against 7.04 mV on average over the 30 typical samples (tm_predict at typ with 30 samples, on the attempt and on commit 75079b3), with a shape error of 3.3% against 5.4%, because the OTA's test-mode lag fell from 7.26 to 5.58 degrees and the capacitors' series resistors were sized to cancel the former lag. The test-mode centre frequency also fell from 308 to 294 Hz. The tester's sigma rose from 0.98% to 1.18% on average and from 1.21% to 1.76% in sample 13.
+
+Three more results came from the attempt. A refit on its OTA figures at the three former corners lowered the sensitivity RSS from 5.46 to 4.43, but read 17.10% Marr error at slow_cold_bcs on transistors, a corner that the fit does not weigh. `make guesses` needed retries at 12 of the 45 points, and at ss with bcs passives, 27 C and 1.32 V the trapezoidal rule with 20 us steps stopped where gear with its default steps settled. op_check's test-mode power-up stopped at slow_cold_bcs under the trapezoidal rule with 0.2 ms steps and at slow_cold under gear, and settled at all five corners with the trapezoidal rule and 20 us steps. A next attempt must keep the test-mode capture's sigma within the tester's guard in every typical sample, for example with series resistors sized for the new test-mode lag, which in turn needs the refit to weigh the crossing corners.
