@@ -18,7 +18,7 @@ Seven identical integrators form an inverse follow-the-leader feedback (IFLF) lo
 
 The table below is spec/table.md of `signoff run signoff/golif.toml` in the CI run of commit c8d8090 (.ci/run on a clean clone), with a Netlists column added. Every transistor row simulates the OTA, the numerator switch array, the buffer and the capacitor arrays from their schematic netlists and the bias mirror array from its extracted layout (capacitance only); signoff words this "on the schematic". The model rows compare golif/model.py, whose parameters come from block simulations at the same corner, with the whole transistor filter, and the logic rows judge the RTL in Icarus and the routed logic. The rows not met are listed in signoff/pending with their best figures and reasons, so the run ends SIGNOFF OPEN. The bias array's own configuration, signoff/bias_array.toml, passes DRC, LVS, extraction, its test-mode ratio row (-0.42%, -0.40% and -0.47% at typ, slow_cold and fast_hot, extracted) and the layout fault, and ends SIGNOFF PASS. The CI run of commit e31c9a7, which changed the ac_marr post step so that the split fault fails on a figure at fast_hot (design failures, entry 42), repeated every figure, caught all four planted faults and took 1616 s, and so did the CI run of commit c67ec9a, after the command benches' helpers were shared (1493 s). The datasheet, doc/datasheet.md, gives each row at each corner with its curves.
 
-With the lock of five corners, and the Marr centre frequency judged over 0, 27 and 70 C and 1.08, 1.2 and 1.32 V at each, the same design misses 17 to 23 Hz at 19 of the 45 points (10.96 Hz at fast_hot_low_wcs, 70 C, 1.08 V, to 24.32 Hz at slow_cold_bcs, 0 C, 1.32 V), and the Marr error, the ECG beat and the test-mode prediction miss at the two crossing corners (a whole `signoff run signoff/golif.toml` on commit 5d47936, schematic cells with the extracted bias array; the figures are in signoff/pending). The project's row marr_l2_grid runs the Marr error over the same grid and misses at 20 of the 45 points, among them 15.38% at ff, 0 C and 1.32 V with bcs passives (impulse_marr_grid on commit 75079b3, listed in signoff/pending). The table below is from the three former corners and is kept until the OTA of design failures, entry 46, or its successor is in the filter.
+With the lock of five corners, and the Marr centre frequency judged over 0, 27 and 70 C and 1.08, 1.2 and 1.32 V at each, the same design misses 17 to 23 Hz at 19 of the 45 points (10.96 Hz at fast_hot_low_wcs, 70 C, 1.08 V, to 24.32 Hz at slow_cold_bcs, 0 C, 1.32 V), and the Marr error, the ECG beat and the test-mode prediction miss at the two crossing corners (a whole `signoff run signoff/golif.toml` on commit 5d47936, schematic cells with the extracted bias array; the figures are in signoff/pending). The project's row marr_l2_grid runs the Marr error over the same grid and misses at 20 of the 45 points, among them 15.38% at ff, 0 C and 1.32 V with bcs passives (impulse_marr_grid on commit 75079b3, schematic cells with the extracted bias array, listed in signoff/pending). The table below is from the three former corners and is kept until the OTA of design failures, entry 46, or its successor is in the filter.
 
 | Row | Limit | Worst | Unit | Where | Netlists | Least | Greatest | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |

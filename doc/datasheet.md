@@ -238,7 +238,7 @@ The rows that are not met are listed in signoff/pending with their best figures 
 | Test-mode prediction at slow_cold and fast_hot | -8.03% and +10.29% against 4% (tm_predict) | The OTA's NMOS diodes and splits work in triode, so its gm and excess phase move between the modes differently at each corner. Three attempts are recorded: lead resistors, a base fitted for a flat ratio, and a folded-cascode OTA prototype that holds the ratio within 0.6% on its own bench but is not in the filter. |
 | gm sigma/mean of integrators 2 and 7 | 0.533% and 0.521% against 0.5% (ota_match) | The expected sigma/mean of every cell is 0.37 to 0.39%, and the two misses come from the fixed seeds' draws. Three attempts are recorded. |
 | Marr centre frequency at tt and 70 C | 12.95 to 14.59 Hz against 17 to 23 Hz (make sweeps) | The OTAs' output offset currents, -64 pA at 70 C, reach X3 from both integrator 3 and g_a in Marr mode and hold integrator 3's input 22 to 24 mV off the centre of its tanh. They come from the two sides' split units, whose different lengths put their triode diodes 1.6 mV apart. The locked corners don't show it. Not fixed; identical units with a cascode gave 17.94 to 18.04 Hz on copies of the benches. |
-| Marr L2 error over supply and temperature | 15.38% at ff, 0 C, 1.32 V with bcs passives, against 15%; 20 of 45 grid points over 15% (impulse_marr_grid, commit 75079b3) | The OTAs' output currents into X3 grow with the supply, from gate-drain tunnelling of the turn-around's output cascode, whose drain follows VDD. Equal split units with a tail cascode met the row at every grid point, but were left out because the tester then refused one typical mismatch sample (design failures, entry 47). |
+| Marr L2 error over supply and temperature | 15.38% at ff, 0 C, 1.32 V with bcs passives, against 15%; 20 of 45 grid points over 15% (impulse_marr_grid on commit 75079b3, schematic cells, extracted bias array) | The OTAs' output currents into X3 grow with the supply, from gate-drain tunnelling of the turn-around's output cascode, whose drain follows VDD. Equal split units with a tail cascode met the row at every grid point, but were left out because the tester then refused one typical mismatch sample (design failures, entry 47). |
 | Crossing corners | 13.39 Hz at ff 1.08 V 70 C, 24.10 Hz at ss with bcs passives, 15.26 Hz at ff with wcs passives (runs/crossings.md) | The first has the cause of the row above. At the passive crossings the OTA's gm move over the process corners adds to the capacitors' own. |
 | Gaussian L2 error, stretch | 10.63% at slow_cold against 10% (impulse_gauss) | The fit already spends 10.5% there. |
 | Dynamic range, stretch | 16.1 dB at fast_hot, 22.7 dB at typ, against 40 dB (dynamic_range) | The input noise is 208 to 583 uV rms against the plan's 78 uV, and the offset currents above bring second harmonics that lower the 1% THD input. |

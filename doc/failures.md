@@ -234,7 +234,7 @@ impulse_marr reads 15.38% at ff with the bcs passives, 0 C and 1.32 V (f_c 21.50
 
 The cause is a DC current into X3 that grows with the supply. At ff and 0 C each OTA's output current at zero input is -2.4 pA at 1.08 V and +17.1 pA at 1.32 V (ota bench, ideal tails). It comes from gate-drain tunnelling of the turn-around's 48 um output cascode xmbou, whose gate sits on db and whose drain sits on dp, a V_SG below VDD. The tunnelling current enters db, so side B copies more than side A. In Marr mode g_a's current and integrator 3's both reach X3, and integrator 3's input sits off the centre of its tanh.
 
-Attempt 1 was the fix of entry 39: side A and the turn-around drawn from one 4.0533/162 um unit, and an NMOS cascode of 4/1 um with its gate on TAIL that holds xmbou's drain near 0.49 V. It was simulated on a branch and is not in the filter. The OTA's output current at zero input read -6.8 and -5.6 pA at ff, 0 C, 1.08 and 1.32 V, and -19.4 and -16.3 pA at ff, 70 C (against -72.7 and -29.6 pA), with 6.60 nS, a test-mode ratio of 15.643, 54.3 dB and -1.99 degrees at 20 Hz at typ (ota bench). With regenerated operating-point guesses and the tester ratio retaken at typ (15.134, 296.41 Hz over 19.585 Hz) a run of .ci/run on a clean clone of the attempt's commit, which did not land, gave:
+Attempt 1 was the fix of entry 39: side A and the turn-around drawn from one 4.0533/162 um unit, and an NMOS cascode of 4/1 um with its gate on TAIL that holds xmbou's drain near 0.49 V. It was simulated on a branch and is not in the filter. The OTA's output current at zero input read -6.8 and -5.6 pA at ff, 0 C, 1.08 and 1.32 V, and -19.4 and -16.3 pA at ff, 70 C (against -72.7 and -29.6 pA), with 6.60 nS, a test-mode ratio of 15.643, 54.3 dB and -1.99 degrees at 20 Hz at typ (ota bench). With regenerated operating-point guesses and the tester ratio retaken at typ (15.134, 296.41 Hz over 19.585 Hz) a run of .ci/run on a clean clone of the attempt's commit, which did not land, gave (schematic cells with the extracted bias array):
 
 - marr_l2_grid 11.4 to 14.76% at all 45 points, and marr_l2 met at the five corners;
 - marr_fc outside the window at 9 of 45 points, 15.60 to 23.44 Hz, against 19 points and 10.96 to 24.32 Hz;
@@ -245,3 +245,5 @@ Attempt 1 was the fix of entry 39: side A and the turn-around drawn from one 4.0
 That last row was met before, so the attempt was left out. Its test-mode step response is smaller and less peaked: 6.17 mV against 7.04 mV on average over the 30 typical samples (tm_predict at typ with 30 samples, on the attempt and on commit 75079b3), with a shape error of 3.3% against 5.4%, because the OTA's test-mode lag fell from 7.26 to 5.58 degrees and the capacitors' series resistors were sized to cancel the former lag. The test-mode centre frequency also fell from 308 to 294 Hz. The tester's sigma rose from 0.98% to 1.18% on average and from 1.21% to 1.76% in sample 13.
 
 Three more results came from the attempt. A refit on its OTA figures at the three former corners lowered the sensitivity RSS from 5.46 to 4.43, but read 17.10% Marr error at slow_cold_bcs on transistors, a corner that the fit does not weigh. `make guesses` needed retries at 12 of the 45 points, and at ss with bcs passives, 27 C and 1.32 V the trapezoidal rule with 20 us steps stopped where gear with its default steps settled. op_check's test-mode power-up stopped at slow_cold_bcs under the trapezoidal rule with 0.2 ms steps and at slow_cold under gear, and settled at all five corners with the trapezoidal rule and 20 us steps. A next attempt must keep the test-mode capture's sigma within the tester's guard in every typical sample, for example with series resistors sized for the new test-mode lag, which in turn needs the refit to weigh the crossing corners.
+
+The row first took its figure from the impulse_marr bench itself, so `make typ`, which runs that bench at typ, also ran the row's nine typical grid points, took 7.8 minutes for the fallback at 70 C and 1.08 V, and exited 1 on the misses at 70 C (.ci/run on a clean clone). The row now reads a bench of its own, impulse_marr_grid, on the same deck, and `make typ` runs the typical corner alone.
