@@ -103,7 +103,7 @@ The landed first circuit was reviewed as at a design review, and findings 11 to 
      - op_settled, a row of the project's own, at most 1 mV at every corner.
    * - 17. The tester failed on realistic captures: noisy captures refused, 12-bit captures read 4.5% high, an inverted Gaussian-mode trace passed.
      - Serious
-     - The capture is specified in the README and the tester's help. A fit of the nominal step response locates, checks and de-trends the response, and the spectral peak of the derivative gives f_c where the capture is quiet (entry 22). About one capture in six at the noise limit reads more than 0.5% off, a listed miss.
+     - The capture is specified in the README and the tester's help. A fit of the nominal step response locates, checks and de-trends the response, and the spectral peak of the derivative gives f_c where the capture is quiet (entry 22). At the capture limits the prediction's one sigma is 0.9 to 1.6%, above the estimator's 0.5% share, a listed miss.
      - tests/test_tester.py on the synthetic captures of tests/cases (golif/tester_cases.py) and on uncommitted captures of fixed seeds.
 
 Faults found while building

@@ -77,7 +77,7 @@ xpullup   gate         gate VDD VDD sg13_lv_pmos w=23.1u    l=26.2u ng=2  as=7.8
 * then nearly the same in reference and outputs. With the drains at 0.45 V they
 * added 11 pA and 9 pA to every 0.57 nA unit at fast_hot in normal mode, and
 * the test-mode ratio read -3.9%. A level shift of IPTAT was rejected, because
-* IPTAT spans 0.19 V at slow_cold in test mode to 1.03 V at fast_hot in normal
+* IPTAT spans 0.19 V at slow_cold in test mode to 0.99 V at fast_hot in normal
 * mode, and any VSG added to the follower grows at slow_cold.
 * The cascode now takes the tail's 0.5 V of gate-drain voltage, and through its
 * gate and by GIDL it leaks 2.5 pA a um of width into the tail at fast_hot.

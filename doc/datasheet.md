@@ -32,7 +32,7 @@ The filter's pins are listed in the following table.
 | VSS | ground | inout | 0 V | Ground |
 | VIN | analog | input | VCM plus 8.7 mV peak at 1% THD (Marr, typ, model) | Signal, from a source of 100 kOhm or less |
 | VCM | analog | input | 0.40 V | Common-mode reference, reaches gates only |
-| IPTAT | bias | input (sunk) | 8 nA at 27 C, proportional to absolute temperature | Bias current from the chip's PTAT source; 7.28 nA at 0 C, 9.15 nA at 70 C |
+| IPTAT | bias | input (sunk) | 8 nA at 27 C, proportional to absolute temperature | Bias current from the chip's PTAT source; 7.28 nA at 0 C, 9.15 nA at 70 C. The pin sits at 0.19 V (slow_cold, test mode) to 0.99 V (fast_hot, normal mode) (bias_mirror, extracted bias array); the sink must hold its current over that range, so a cascoded sink needs no more than 0.19 V in test mode at the slow corner |
 | SEL_G | digital | input | 0 or VDD | Gaussian tap; never high with SEL_M |
 | SEL_M | digital | input | 0 or VDD | Marr tap; never high with SEL_G |
 | TM | digital | input | 0 or VDD | Test mode: every bias sixteenfold |
@@ -219,9 +219,9 @@ With VIN at VCM, VOUT settles within 1 mV of its final level in 329.6 ms after p
 
 ## 7 Production test
 
-With TM high every bias rises sixteenfold, and the filter's centre frequency rises to 310.16 Hz at typ (tm_predict, schematic cells, extracted bias array), so it settles sixteen times sooner. The tester holds Marr mode, steps VIN by 10 mV and captures VOUT for 20 ms. The Marr step response is minus the Gaussian impulse response, so its shape gives the test-mode centre frequency. `make tester TRACE=capture.csv` takes that frequency as the spectral peak of the capture's derivative and divides it by the constant ratio R = 15.908 (310.16 Hz over 19.497 Hz, tm_predict at typ, schematic cells, extracted bias array). It prints the predicted normal-mode centre frequency and PASS from 17.71 to 22.08 Hz, the row's window narrowed by the 4% prediction limit. It exits 0 for a pass, 1 for a readable part outside the window, and 2 for a trace it can't read, each with its reason.
+With TM high every bias rises sixteenfold, and the filter's centre frequency rises to 310.16 Hz at typ (tm_predict, schematic cells, extracted bias array), so it settles sixteen times sooner. The tester holds Marr mode, steps VIN by 10 mV and captures VOUT for 20 ms. The Marr step response is minus the Gaussian impulse response, so its shape gives the test-mode centre frequency. `make tester TRACE=capture.csv` takes that frequency as the spectral peak of a reconstruction of the capture whose seven time constants are free under a 10% prior, and divides it by the constant ratio R = 15.908 (310.16 Hz over 19.497 Hz, tm_predict at typ, schematic cells, extracted bias array). It prints the predicted normal-mode centre frequency and PASS from 17.71 to 22.08 Hz, the row's window narrowed by the 4% prediction limit. It exits 0 for a pass, 1 for a readable part outside the window, and 2 for a trace it can't read, each with its reason.
 
-The capture is a CSV of time (s) and VOUT (V) with one header line, below any '#' lines. It must be sampled at 20 kHz or faster for 20 ms after the step. It may carry up to 200 uV rms of noise, 12-bit quantisation over 1.2 V and 1 mV of baseline drift. A fit of the nominal Marr step response locates the response, removes the baseline, and rejects an inverted, truncated or Gaussian-mode trace. At the capture limits the rms error of the prediction is 0.41%, and about one capture in six reads more than 0.5% off (`python3 -m golif.tester_cases --spread`, 120 synthetic captures of fixed seeds that are not committed).
+The capture is a CSV of time (s) and VOUT (V) with one header line, below any '#' lines. It must be sampled at 20 kHz or faster for 20 ms after the step. It may carry up to 200 uV rms of noise, 12-bit quantisation over 1.2 V and 1 mV of baseline drift. A fit of the nominal Marr step response locates the response, removes the baseline, and rejects an inverted, truncated or Gaussian-mode trace. At the capture limits the prediction's one sigma is 0.9 to 1.6%, and over 240 synthetic captures its rms error is 1.01% and its worst 3.0% (`python3 -m golif.tester_cases --spread`, captures of fixed seeds that are not committed). These exceed the 0.5% that the test-mode budget gives the estimator, and the miss is listed in signoff/pending. The tester prints its sigma, and it refuses a capture whose sigma exceeds 1.75% unless the pass window lies more than three sigmas away.
 
 The prediction holds within 1.65% in every typical mismatch sample, but it reads -8.03% and +10.29% at slow_cold and fast_hot, where the OTA's NMOS splits work in triode and its gm and excess phase move differently in the two modes. This row is not met (section 9).
 
