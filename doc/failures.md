@@ -246,4 +246,17 @@ That last row was met before, so the attempt was left out. Its test-mode step re
 
 Three more results came from the attempt. A refit on its OTA figures at the three former corners lowered the sensitivity RSS from 5.46 to 4.43, but read 17.10% Marr error at slow_cold_bcs on transistors, a corner that the fit does not weigh. `make guesses` needed retries at 12 of the 45 points, and at ss with bcs passives, 27 C and 1.32 V the trapezoidal rule with 20 us steps stopped where gear with its default steps settled. op_check's test-mode power-up stopped at slow_cold_bcs under the trapezoidal rule with 0.2 ms steps and at slow_cold under gear, and settled at all five corners with the trapezoidal rule and 20 us steps. A next attempt must keep the test-mode capture's sigma within the tester's guard in every typical sample, for example with series resistors sized for the new test-mode lag, which in turn needs the refit to weigh the crossing corners.
 
+Attempt 2 was committed on a branch (commit 78ff916) and is not in the filter. It kept attempt 1's OTA and moved the lead resistors' zero from 3450 to 5060 Hz, which leaves 1.96 degrees of net test-mode lag at typ against attempt 1's 0.28, and so restored the test-mode step response (7.25 mV at typ, tm_predict). golif/fit.py took the new OTA's and leads' figures at its three corners, and its fresh base (RSS 4.34) sized the arrays. The tester's ratio was taken as the mean reading over 200 specified captures of the typical trace against the same run's f_c (15.752), because one capture carries its own estimator error into every prediction. make guesses retried a failed power-up with gear in both modes before the trapezoidal rule with 20 us steps. Two other bases were simulated and left out. A fit over all five corners, with each corner's pole and zero placed at its own f_c (gm over C), read 15.02% at slow_cold_bcs on transistors (RSS 6.10); the same fit with each corner's cap lowered by the model's shortfall against the transistors read 12.67% there (RSS 6.86). Their higher RSS raised the tester's rms error over the 240 synthetic captures at the limits from 1.01% to 1.08% and 1.17% (the second with 4 captures refused and a worst of 3.50%), which worsens the listed miss tester_estimator by over a tenth. The three-corner base read 0.77%, worst 2.3%, none refused (`python3 -m golif.tester_cases --spread`).
+
+.ci/run on a clean clone of the attempt's commit (schematic cells with the extracted bias array) gave:
+
+- marr_l2_grid 11.44 to 16.60%, over 15% only at slow_cold_bcs and 0 C (16.60% at all three supplies; 14.54% at 27 C), and 13.28% at ff, 0 C and 1.32 V with bcs passives, this entry's case;
+- marr_l2 12.10 to 13.26% at four corners and 16.60% at slow_cold_bcs;
+- marr_fc outside the window at 6 of 45 points (15.88 to 16.13 Hz at fast_hot_low_wcs and 70 C, 23.42 to 23.51 Hz at slow_cold_bcs and 0 C);
+- tm_predict 0.54, 6.01, 7.12, 1.84 and 4.09% at typ, slow_cold, fast_hot, slow_cold_bcs and fast_hot_low_wcs, and 29 of the 30 typical samples within 1.31%;
+- ecg_beat 4.68 to 7.12%, valid_margin 315.8 to 365.2 ms, gauss_l2 6.89 to 12.91% and dynamic_range 22.5 to 39.95 dB at the five corners;
+- no figure for fc_spread and tm_predict_mismatch at typical sample 18, whose normal-mode operating point was not found in ac_marr and tm_predict (gmin stepping failed, then the transient operating point stopped with a time step too small on VCM).
+
+Those two rows were met before, so the attempt was left out, and that run was stopped after the sign-off's spec step. At slow_cold_bcs and 0 C the fit's model with that base reads 13.27% with each pole placed as at the typical f_c and 14.62% with it placed at that corner's own f_c of 23.4 Hz, against 16.60% on transistors; the fit does not weigh that corner. A next attempt must find the operating point of every typical sample from the regenerated guesses (sample 18 first), and a base that meets slow_cold_bcs needs the five-corner fit without the RSS that degrades the tester, for example with the tester's sigma or the RSS held in the fit's cost.
+
 The row first took its figure from the impulse_marr bench itself, so `make typ`, which runs that bench at typ, also ran the row's nine typical grid points, took 7.8 minutes for the fallback at 70 C and 1.08 V, and exited 1 on the misses at 70 C (.ci/run on a clean clone). The row now reads a bench of its own, impulse_marr_grid, on the same deck, and `make typ` runs the typical corner alone.
