@@ -246,7 +246,7 @@ That last row was met before, so the attempt was left out. Its test-mode step re
 
 Three more results came from the attempt. A refit on its OTA figures at the three former corners lowered the sensitivity RSS from 5.46 to 4.43, but read 17.10% Marr error at slow_cold_bcs on transistors, a corner that the fit does not weigh. `make guesses` needed retries at 12 of the 45 points, and at ss with bcs passives, 27 C and 1.32 V the trapezoidal rule with 20 us steps stopped where gear with its default steps settled. op_check's test-mode power-up stopped at slow_cold_bcs under the trapezoidal rule with 0.2 ms steps and at slow_cold under gear, and settled at all five corners with the trapezoidal rule and 20 us steps. A next attempt must keep the test-mode capture's sigma within the tester's guard in every typical sample, for example with series resistors sized for the new test-mode lag, which in turn needs the refit to weigh the crossing corners.
 
-Attempt 2 was committed on a branch (commit 78ff916) and is not in the filter. It kept attempt 1's OTA and moved the lead resistors' zero from 3450 to 5060 Hz, which leaves 1.96 degrees of net test-mode lag at typ against attempt 1's 0.28, and so restored the test-mode step response (7.25 mV at typ, tm_predict). golif/fit.py took the new OTA's and leads' figures at its three corners, and its fresh base (RSS 4.34) sized the arrays. The tester's ratio was taken as the mean reading over 200 specified captures of the typical trace against the same run's f_c (15.752), because one capture carries its own estimator error into every prediction. make guesses retried a failed power-up with gear in both modes before the trapezoidal rule with 20 us steps. Two other bases were simulated and left out. A fit over all five corners, with each corner's pole and zero placed at its own f_c (gm over C), read 15.02% at slow_cold_bcs on transistors (RSS 6.10); the same fit with each corner's cap lowered by the model's shortfall against the transistors read 12.67% there (RSS 6.86). Their higher RSS raised the tester's rms error over the 240 synthetic captures at the limits from 1.01% to 1.08% and 1.17% (the second with 4 captures refused and a worst of 3.50%), which worsens the listed miss tester_estimator by over a tenth. The three-corner base read 0.77%, worst 2.3%, none refused (`python3 -m golif.tester_cases --spread`).
+Attempt 2 was committed on a branch (commit 78ff916) and is not in the filter. It kept attempt 1's OTA and moved the capacitors' series-resistor zero from 3450 to 5060 Hz, which leaves 1.96 degrees of net test-mode lag at typ against attempt 1's 0.28, and so restored the test-mode step response (7.25 mV at typ, tm_predict). golif/fit.py took the new OTA's and series resistors' figures at its three corners, and its fresh base (RSS 4.34) sized the arrays. The tester's ratio was taken as the mean reading over 200 specified captures of the typical trace against the same run's f_c (15.752), because one capture carries its own estimator error into every prediction. make guesses retried a failed power-up with gear in both modes before the trapezoidal rule with 20 us steps. Two other bases were simulated and left out. A fit over all five corners, with each corner's pole and zero placed at its own f_c (gm over C), read 15.02% at slow_cold_bcs on transistors (RSS 6.10); the same fit with each corner's cap lowered by the model's shortfall against the transistors read 12.67% there (RSS 6.86). Their higher RSS raised the tester's rms error over the 240 synthetic captures at the limits from 1.01% to 1.08% and 1.17% (the second with 4 captures refused and a worst of 3.50%), which worsens the listed miss tester_estimator by over a tenth. The three-corner base read 0.77%, worst 2.3%, none refused (`python3 -m golif.tester_cases --spread`).
 
 .ci/run on a clean clone of the attempt's commit (schematic cells with the extracted bias array) gave:
 
