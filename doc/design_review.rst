@@ -149,7 +149,7 @@ The following faults were found while closing the corners and while building the
      - mode_change's valid_margin at every corner.
    * - 39. At ff, 0 C, 1.32 V the Marr error reads 15.38%: the turn-around's output cascode, drained to a node following VDD, tunnels about 34 pA into X3 through integrator 3 and g_a.
      - Serious
-     - Open. The fix of row 21 met it; its first attempt lost a tester capture, its second a typical sample's operating point (entry 47).
+     - Open. The fix of row 21 met it; its attempts lost a tester capture, a sample's operating point, then a sample's run time (entry 47).
      - marr_l2_grid (impulse_marr_grid).
 
 Review of the corners, the drawn core, the model and the logic

@@ -259,4 +259,19 @@ Attempt 2 was committed on a branch (commit 78ff916) and is not in the filter. I
 
 Those two rows were met before, so the attempt was left out, and that run was stopped after the sign-off's spec step. At slow_cold_bcs and 0 C the fit's model with that base reads 13.27% with each pole placed as at the typical f_c and 14.62% with it placed at that corner's own f_c of 23.4 Hz, against 16.60% on transistors; the fit does not weigh that corner. A next attempt must find the operating point of every typical sample from the regenerated guesses (sample 18 first), and a base that meets slow_cold_bcs needs the five-corner fit without the RSS that degrades the tester, for example with the tester's sigma or the RSS held in the fit's cost.
 
+Attempt 3 was committed on a branch (commit aaf2bfc) and is not in the filter. It kept attempt 2's circuit, base, arrays, tester ratio and guesses, and took the operating point's pseudo-transient fallback at 10 us steps in place of 20 us. On copies of sample 18's decks from attempt 2's CI run, the fallback settled with 10 us and with 50 us steps, and with 20 us when gmin stepping or the first iteration was skipped. More Newton iterations (itl1 300 and 1000) did not help, though the settled state lay within 13.5 mV of the guesses at every node. op_check's deck, run by hand with the mismatch libraries and seed of each typical sample that falls back (1, 4, 6 and 18), came within 0.27 mV of the power-up state in normal mode and 0.023 mV in test mode.
+
+.ci/run on a clean clone of the attempt's commit 9a016f4 exited 0 with every failing item on the pending list (schematic cells with the extracted bias array):
+
+- fc_spread 0.0154 and tm_predict_mismatch within 1.43%, every typical sample with a figure;
+- marr_l2_grid 11.44 to 16.60%, over 15% only at slow_cold_bcs and 0 C, and 13.28% at this entry's case;
+- marr_l2 12.10 to 13.26% at four corners and 16.60% at slow_cold_bcs; marr_fc outside the window at 6 of 45 points;
+- tm_predict 0.54 to 7.12%; ecg_beat, valid_margin and every cell's gm sigma met.
+
+That run took 81 minutes, because each fallback run of the four samples took 16 to 28 minutes at 10 us steps. A second run on the attempt's last commit, aaf2bfc, which changed only documents and the datasheet script, stopped with no figure for tm_predict_mismatch: typical sample 6's tm_predict command, whose normal-mode and test-mode decks both fall back, had not finished within signoff's 30-minute time-out for a command bench. The attempt was left out on that error.
+
+A base fitted over the five corners was also searched, with each corner's pole and zero at its own f_c, the model's 2.02% shortfall at slow_cold_bcs, and the sensitivity RSS held to 4.5 by a penalty of 20 a unit above it (a variant of golif/fit.py, not committed). It read 12.28% at slow_cold_bcs and 13.91% and 14.17% at fast_hot and fast_hot_low_wcs on the model, and the tester's rms error over the 240 synthetic captures on it was 0.82%, worst 2.35%, none refused (`python3 -m golif.tester_cases --spread`). It was not carried through the arrays, the tester ratio, the cases and the transistor benches.
+
+After three attempts the miss stands in signoff/pending. The attempts' circuit mends this entry's case (13.28%); what it still needs is an operating point for every typical sample that converges without the fallback, or a fallback that settles in minutes. At slow_cold_bcs and 0 C it reads 16.60%, from the OTAs' excess pole nearest f_c there, which the five-corner base above addresses.
+
 The row first took its figure from the impulse_marr bench itself, so `make typ`, which runs that bench at typ, also ran the row's nine typical grid points, took 7.8 minutes for the fallback at 70 C and 1.08 V, and exited 1 on the misses at 70 C (.ci/run on a clean clone). The row now reads a bench of its own, impulse_marr_grid, on the same deck, and `make typ` runs the typical corner alone.
